@@ -1,0 +1,58 @@
+lesvia ac: differential gain of the whole channel from 1e-7 Hz to 1 MHz
+.include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_channel.sp
+
+vdd vdd 0 {vdd}
+vref vref 0 0.7
+ib ibias 0 250n
+
+* electrodes, 1 V differential through 10 kohm per side
+vsp sp vref dc 0 ac 0.5
+vsn sn vref dc 0 ac 0.5 180
+rsp sp in_p 10k
+rsn sn in_n 10k
+
+* test pins low and test_in at vref, each through its own source resistance
+vts tsd 0 0
+rts tsd test_short 10k
+vti tid 0 0
+rti tid test_inject 10k
+rtin vref test_in 10k
+
+xdut vdd 0 in_p in_n vref ibias out test_short test_inject test_in lesvia_channel
+cconv out 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* solver settings
+* the kit's junction model gives no newton solution below 1e-14 S at 0 C, where the
+* pseudo-resistor conductance falls to 1e-16 S; the floating nodes need many iterations
+if $temp < 10
+  set gmin_value = 1e-14
+else
+  set gmin_value = 1e-21
+end
+option gmin=$gmin_value
+option itl1=10000
+echo "gmin_s = $gmin_value"
+
+op
+if abs(v(xdut.vo) - v(vref)) > 0.05
+  echo "error: no operating point, vo is not at vref"
+  quit 1
+end
+let xp_mv = 1000*(v(xdut.xcore.xp) - v(vref))
+let xn_mv = 1000*(v(xdut.xcore.xn) - v(vref))
+let vo_mv = 1000*(v(xdut.vo) - v(vref))
+echo "xp_offset_mv = $&xp_mv"
+echo "xn_offset_mv = $&xn_mv"
+echo "vo_offset_mv = $&vo_mv"
+
+ac dec 20 1e-7 1e6
+wrdata ac.txt v(out)
+.endc
+.end

@@ -1,0 +1,45 @@
+lesvia_cload block bench: load capacitance against output level
+
+vdd vdd 0 {vdd}
+
+* one load for each output level, driven through 10 kohm
+vs04 s04 0 dc 0.4 ac 1
+rs04 s04 vo04 10k
+xload04 vo04 0 lesvia_cload
+
+vs07 s07 0 dc 0.7 ac 1
+rs07 s07 vo07 10k
+xload07 vo07 0 lesvia_cload
+
+vs11 s11 0 dc 1.1 ac 1
+rs11 s11 vo11 10k
+xload11 vo11 0 lesvia_cload
+
+.control
+set num_threads=1
+ac lin 3 5k 15k
+
+* capacitance from the admittance at vo, in pF
+let cap04 = imag((v(s04) - v(vo04)) / 10k / v(vo04)) / (2 * pi * frequency) * 1e12
+let cap07 = imag((v(s07) - v(vo07)) / 10k / v(vo07)) / (2 * pi * frequency) * 1e12
+let cap11 = imag((v(s11) - v(vo11)) / 10k / v(vo11)) / (2 * pi * frequency) * 1e12
+
+let c_0v4_pf = -1
+let c_0v7_pf = -1
+let c_1v1_pf = -1
+meas ac c_0v4_pf find cap04 at=10k
+meas ac c_0v7_pf find cap07 at=10k
+meas ac c_1v1_pf find cap11 at=10k
+
+* a failed measure keeps the -1 set above
+if c_0v4_pf > 0 & c_0v7_pf > 0 & c_1v1_pf > 0
+  echo "c_0v4_pf = $&c_0v4_pf"
+  echo "c_0v7_pf = $&c_0v7_pf"
+  echo "c_1v1_pf = $&c_1v1_pf"
+else
+  echo "error: a capacitance measure failed"
+  quit 1
+end
+.endc
+
+.end

@@ -1,0 +1,68 @@
+lesvia noise: output noise over 1 Hz to 1 kHz in normal mode, then with the input pins open in test_short mode
+.include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_channel.sp
+
+vdd vdd 0 {vdd}
+vref vref 0 0.7
+
+* normal mode, inputs tied to vref through 100 ohm
+ib ibias 0 250n
+vsp sp vref dc 0 ac 0.5
+vsn sn vref dc 0 ac 0.5 180
+rsp sp in_p 100
+rsn sn in_n 100
+vts tsd 0 0
+rts tsd test_short 10k
+vti tid 0 0
+rti tid test_inject 10k
+rtin vref test_in 10k
+xdut vdd 0 in_p in_n vref ibias out test_short test_inject test_in lesvia_channel
+cconv out 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* solver settings
+* the kit's junction model gives no newton solution below 1e-14 S at 0 C, where the
+* pseudo-resistor conductance falls to 1e-16 S; the floating nodes need many iterations
+if $temp < 10
+  set gmin_value = 1e-14
+else
+  set gmin_value = 1e-21
+end
+option gmin=$gmin_value
+option itl1=10000
+echo "gmin_s = $gmin_value"
+
+op
+let vdd_value = v(vdd)
+set vdd_level = "$&vdd_value"
+if abs(v(xdut.vo) - v(vref)) > 0.05
+  echo "error: no operating point, vo is not at vref"
+  quit 1
+end
+
+ac dec 20 0.1 1e5
+wrdata noise_gain.txt v(out)
+
+noise v(out) vsp dec 20 1 1000
+setplot previous
+wrdata noise_normal.txt onoise_spectrum
+
+* tester mode: test_short high, input pins open
+alter vts dc=$vdd_level
+alter rsp resistance=1e15
+alter rsn resistance=1e15
+noise v(out) vsp dec 20 1 1000
+setplot previous
+wrdata noise_short.txt onoise_spectrum
+op
+if v(xdut.short) < 0.9*v(vdd)
+  echo "error: test_short did not reach the switches"
+  quit 1
+end
+.endc
+.end
