@@ -24,18 +24,18 @@ let cap04 = imag((v(s04) - v(vo04)) / 10k / v(vo04)) / (2 * pi * frequency) * 1e
 let cap07 = imag((v(s07) - v(vo07)) / 10k / v(vo07)) / (2 * pi * frequency) * 1e12
 let cap11 = imag((v(s11) - v(vo11)) / 10k / v(vo11)) / (2 * pi * frequency) * 1e12
 
-let c_0v4_pf = -1
-let c_0v7_pf = -1
-let c_1v1_pf = -1
-meas ac c_0v4_pf find cap04 at=10k
-meas ac c_0v7_pf find cap07 at=10k
-meas ac c_1v1_pf find cap11 at=10k
+let c_low = -1
+let c_mid = -1
+let c_high = -1
+meas ac c_low find cap04 at=10k
+meas ac c_mid find cap07 at=10k
+meas ac c_high find cap11 at=10k
 
 * a failed measure keeps the -1 set above
-if c_0v4_pf > 0 & c_0v7_pf > 0 & c_1v1_pf > 0
-  echo "c_0v4_pf = $&c_0v4_pf"
-  echo "c_0v7_pf = $&c_0v7_pf"
-  echo "c_1v1_pf = $&c_1v1_pf"
+if c_low > 0 & c_mid > 0 & c_high > 0
+  echo "c_0v4_pf = $&c_low"
+  echo "c_0v7_pf = $&c_mid"
+  echo "c_1v1_pf = $&c_high"
 else
   echo "error: a capacitance measure failed"
   quit 1

@@ -67,9 +67,9 @@ class Device:
 
 # the kit bins stop at l = 20.2 um, so longer devices are built as series stacks
 DEVICES = {
-    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (1.0, 2.0, 4.0, 8.0)),
-    "pfet_01v8": Device("pfet_01v8", -1, (0.5, 2.0, 8.0, 20.0)),
-    "nfet_01v8": Device("nfet_01v8", 1, (0.5, 2.0, 8.0, 20.0)),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (1.0, 2.0, 4.0, 8.0, 20.0)),
+    "pfet_01v8": Device("pfet_01v8", -1, (0.5, 2.0, 4.0, 8.0, 20.0)),
+    "nfet_01v8": Device("nfet_01v8", 1, (0.5, 2.0, 4.0, 8.0, 11.0, 20.0)),
 }
 
 

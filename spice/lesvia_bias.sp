@@ -23,7 +23,8 @@ xmnc3 c2 vbnc c3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 xmnc4 c3 vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * pmos cascode bias
-* a sink stack of double length draws about 125 nA through a weak lvt diode, so vbpc sits below vdd by the cascode vsg plus the load vdsat
+* a sink stack of double length draws about 125 nA through a weak lvt diode, so vbpc sits below vdd
+* by the cascode vsg plus the load vdsat
 xmnpc1 vbpc vbn p1 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
 xmnpc2 p1 vbn p2 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
 xmnpc3 p2 vbn p3 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
@@ -32,5 +33,5 @@ xmnpc5 p4 vbn p5 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.
 xmnpc6 p5 vbn p6 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
 xmnpc7 p6 vbn p7 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
 xmnpc8 p7 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
-xmppc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmppc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends lesvia_bias

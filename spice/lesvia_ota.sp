@@ -3,6 +3,7 @@
 
 * tail
 * 16 copies of the reference device give 4.0 uA; one level because a cascode does not fit at sf_cold
+* pfet_01v8 l=4 at 62.5 nA/um: gm/id 15, vdsat 0.09 V (27 C table)
 xmt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,12 +22,14 @@ xmt15 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xmt16 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, well tied to the sources
-* 300 um2 of gate each for the 1/f floor; 2 uA at w=150 l=2 gives gm/id near 18
+* 300 um2 of gate each for the 1/f floor, from k*w*l of 5.7e-11 V2um2 and ef 0.88
+* 2 uA at w=150 l=2 is 13 nA/um: gm/id 18.5 at 27 C and 17.5 at 70 C, so gm is 35 to 37 uS
 xmp1 fa inp tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.6 ps=300.6
 xmp2 fb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * fold sinks
-* nine copies of the reference stack give 2.25 uA at vdsat near 0.3 V, with gm about a third of the pair's
+* nine copies of the reference stack give 2.25 uA; a stack of four l=11 acts as one l=44 device
+* at 8.8 uA per square, the l=20 row at 0.44 uA/um: gm/id 7.4 and vdsat 0.25 V, so gm is 0.45 of the pair's
 xmsa1_1 fa vbn sa1_1 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
 xmsa1_2 sa1_1 vbn sa1_2 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
 xmsa1_3 sa1_2 vbn sa1_3 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
@@ -101,17 +104,18 @@ xmsb9_3 sb9_2 vbn sb9_3 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.36
 xmsb9_4 sb9_3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
 
 * nmos cascodes
-* 0.25 uA in w=10 l=4 is weak inversion, so vdsat is about 0.1 V and vo can swing low
+* 0.25 uA in w=10 l=4 is 25 nA/um: gm/id 23 and vdsat 0.05 V, so vo can swing low
 xmca mir vbnc fa vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmcb vo vbnc fb vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * pmos cascodes
 * lvt because the pfet_01v8 threshold of over 1 V leaves no room for the mirror at 1.62 V
+* lvt l=2 at 62.5 nA/um: gm/id 15.6, vdsat 0.09 V
 xmpca mir vbpc pa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpcb vo vbpc pb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos mirror load
-* long and narrow so its gm, and so its 1/f noise at the output, stays small against the pair
-xmla pa mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlb pb mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt l=20 at 62.5 nA/um: gm/id 8.1 and vdsat 0.21 V, so gm is 2 uS and its 1/f noise stays small against the pair
+xmla pa mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlb pb mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends lesvia_ota

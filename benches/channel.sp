@@ -1,0 +1,61 @@
+lesvia channel: 1 mV sine in normal mode, a test_in step in inject mode, then normal mode again
+.include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_channel.sp
+
+vdd vdd 0 {vdd}
+vref vref 0 0.7
+ib ibias 0 250n
+
+* electrodes: 1 mV differential at 500 Hz through 10 kohm per side
+vsp sp vref dc 0 sin(0 0.5m 500)
+vsn sn vref dc 0 sin(0 -0.5m 500)
+rsp sp in_p 10k
+rsn sn in_n 10k
+
+* test sequence: inject from 25 ms to 36 ms, a 20 mV step on test_in from 30 ms to 34 ms
+vts tsd 0 0
+rts tsd test_short 10k
+vti tid 0 pwl(0 0 25m 0 25.001m {vdd} 36m {vdd} 36.001m 0)
+rti tid test_inject 10k
+vtin tin 0 pwl(0 0.7 30m 0.7 30.01m 0.72 34m 0.72 34.01m 0.7)
+rtin tin test_in 10k
+
+xdut vdd 0 in_p in_n vref ibias out test_short test_inject test_in lesvia_channel
+cconv out 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* solver settings
+* the kit's junction model gives no newton solution below 1e-14 S at 0 C, where the
+* pseudo-resistor conductance falls to 1e-16 S; the floating nodes need many iterations
+if $temp < 10
+  set gmin_value = 1e-14
+else
+  set gmin_value = 1e-21
+end
+option gmin=$gmin_value
+option itl1=10000
+echo "gmin_s = $gmin_value"
+
+op
+let vdd_value = v(vdd)
+set vdd_level = "$&vdd_value"
+if abs(v(xdut.vo) - v(vref)) > 0.05
+  echo "error: no operating point, vo is not at vref"
+  quit 1
+end
+
+save v(in_p) v(in_n) v(out) v(vref) v(test_in) v(xdut.inject)
+tran 10u 48m 0 10u
+meas tran inject_high find v(xdut.inject) at=32m
+if inject_high < 0.9*$vdd_level
+  echo "error: test_inject did not reach the switches"
+  quit 1
+end
+wrdata tran.txt v(in_p,in_n) v(out) v(vref) v(test_in)
+.endc
+.end

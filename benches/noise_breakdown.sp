@@ -1,0 +1,58 @@
+lesvia noise breakdown: integrated output noise of each device over 1 Hz to 1 kHz in normal mode
+.include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_channel.sp
+
+vdd vdd 0 {vdd}
+vref vref 0 0.7
+
+* normal mode, inputs tied to vref through 100 ohm
+ib ibias 0 250n
+vsp sp vref dc 0 ac 0.5
+vsn sn vref dc 0 ac 0.5 180
+rsp sp in_p 100
+rsn sn in_n 100
+vts tsd 0 0
+rts tsd test_short 10k
+vti tid 0 0
+rti tid test_inject 10k
+rtin vref test_in 10k
+xdut vdd 0 in_p in_n vref ibias out test_short test_inject test_in lesvia_channel
+cconv out 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* solver settings
+* the kit's junction model gives no newton solution below 1e-14 S at 0 C, where the
+* pseudo-resistor conductance falls to 1e-16 S; the floating nodes need many iterations
+if $temp < 10
+  set gmin_value = 1e-14
+else
+  set gmin_value = 1e-21
+end
+option gmin=$gmin_value
+option itl1=10000
+echo "gmin_s = $gmin_value"
+
+op
+let vdd_value = v(vdd)
+set vdd_level = "$&vdd_value"
+if abs(v(xdut.vo) - v(vref)) > 0.05
+  echo "error: no operating point, vo is not at vref"
+  quit 1
+end
+
+ac lin 1 10 10
+let midband = mag(v(out))
+set midband_gain = "$&midband"
+echo "midband_gain = $midband_gain"
+
+* integrated noise of every generator, in the noise2 plot
+noise v(out) vsp dec 20 1 1000 1
+setplot noise2
+print all > noise_devices.txt
+.endc
+.end

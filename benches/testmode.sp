@@ -1,0 +1,74 @@
+lesvia testmode: test_in to out gain in inject mode against the normal gain scaled by Ct/Cin
+.include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_channel.sp
+
+vdd vdd 0 {vdd}
+vref vref 0 0.7
+ib ibias 0 250n
+
+vsp sp vref dc 0 ac 0.5
+vsn sn vref dc 0 ac 0.5 180
+rsp sp in_p 10k
+rsn sn in_n 10k
+
+vts tsd 0 0
+rts tsd test_short 10k
+vti tid 0 0
+rti tid test_inject 10k
+vtin tin vref dc 0 ac 0
+rtin tin test_in 10k
+
+xdut vdd 0 in_p in_n vref ibias out test_short test_inject test_in lesvia_channel
+cconv out 0 1p
+
+.control
+set num_threads=1
+
+* solver settings
+* the kit's junction model gives no newton solution below 1e-14 S at 0 C, where the
+* pseudo-resistor conductance falls to 1e-16 S; the floating nodes need many iterations
+if $temp < 10
+  set gmin_value = 1e-14
+else
+  set gmin_value = 1e-21
+end
+option gmin=$gmin_value
+option itl1=10000
+echo "gmin_s = $gmin_value"
+
+op
+let vdd_value = v(vdd)
+set vdd_level = "$&vdd_value"
+if abs(v(xdut.vo) - v(vref)) > 0.05
+  echo "error: no operating point, vo is not at vref"
+  quit 1
+end
+
+* normal mode, 1 V differential
+ac lin 1 100 100
+let normal = mag(v(out))
+set normal_gain = "$&normal"
+
+* inject mode through the decoder, 1 V on test_in
+alter vti dc=$vdd_level
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vtin[acmag] = 1
+op
+if v(xdut.inject) < 0.9*v(vdd)
+  echo "error: test_inject did not reach the switches"
+  quit 1
+end
+ac lin 1 100 100
+let inject = mag(v(out))
+
+* Ct/Cin is exactly 1/100 by construction: one unit against a hundred
+let designed_db = 20*log10($normal_gain/100)
+let error_db = 20*log10(inject) - designed_db
+let normal_db = 20*log10($normal_gain)
+let inject_db = 20*log10(inject)
+echo "normal_gain_db = $&normal_db"
+echo "inject_gain_db = $&inject_db"
+echo "gain_error_db = $&error_db"
+.endc
+.end
