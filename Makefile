@@ -37,7 +37,10 @@ powerup:
 
 # outside CI: per-device noise at tt and fs_hot
 noise-breakdown:
-	$(PYTHON) scripts/noise_breakdown.py tt fs_hot
+	for corner in tt fs_hot; do \
+		$(SIGNOFF) sim $(CONFIG) noise_breakdown --corner $$corner >/dev/null || exit 1; \
+		$(PYTHON) scripts/noise_breakdown.py $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

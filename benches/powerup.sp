@@ -2,9 +2,9 @@ lesvia powerup: out after a 10 us supply ramp from zero, every node starting at 
 .include $ROOT/spice/lesvia_core.sp
 .include $ROOT/spice/lesvia_channel.sp
 
-vdd vdd 0 pwl(0 0 10u {vdd})
-vref vref 0 pwl(0 0 10u 0.7)
-ib ibias 0 pwl(0 0 10u 250n)
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vref vref 0 dc 0.7 pwl(0 0 10u 0.7)
+ib ibias 0 dc 250n pwl(0 0 10u 250n)
 rsp vref in_p 10k
 rsn vref in_n 10k
 vts tsd 0 0
@@ -26,7 +26,7 @@ option gmin=$gmin_value
 option itl1=10000
 echo "gmin_s = $gmin_value"
 
-* final level from the operating point with the supplies up
+* final level from the operating point with the sources at their dc values
 op
 let final = v(out)
 set final_level = "$&final"

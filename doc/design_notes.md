@@ -1,0 +1,67 @@
+# Design notes
+
+Each entry is a failure met while building the first cut of the channel: what failed, its cause and the fix. Figures name the bench and corner that gave them; all are from the schematic.
+
+## Bias reference on a separate port
+
+The first bias block had its PMOS reference diode on the ibias node and a separate vbp port that nothing drove, so the tail saw no gate voltage and the OTA drew 1 uA. The reference diode now sits on vbp itself, and the core ties the ibias pin to vbp.
+
+## PMOS mirror load without headroom
+
+With the mirror load and its cascodes in pfet_01v8, whose threshold is above 1 V (1.05 V at tt, 1.18 V at sf_cold in the tables), the load needed a source-gate drop of 1.5 V for 0.3 uA, the left fold node collapsed to 0.06 V and the open-loop gain was 35 dB. The load and its cascodes are now pfet_01v8_lvt, and the open-loop gain is 79 to 81 dB (bench block_ota, all corners).
+
+## Mirror ratios set by width
+
+The tail (w=64 against a w=4 reference) and the fold sinks (w=11.5 against w=1.25) came out 12 % and 30 % off their ratio because the widths fall in different model bins, so the sinks and the pair no longer balanced and the gain fell to 48 dB. Every mirror now repeats the reference device or stack as separate instances: 16 tail devices, nine sink stacks on each side and two follower sources. The tail reads 3.99 uA and each sink 2.24 uA at tt (bench block_bias).
+
+## Missing model bins
+
+nfet_01v8 at w=0.42 l=20 stops ngspice at ss with a negative Pclm, and at ss and sf at 0 C it has no operating point. The cascode bias stack and the test-pin pull-downs use w=0.5. The kit has no bin longer than l=20.2 um, so the long devices are series stacks.
+
+## Open-loop gain at fs_hot
+
+With NMOS cascodes of l=2 the open-loop gain at 10 Hz was 76.2 dB at fs_hot, at the edge of the 76 dB needed for a 30 dB loop gain. The NMOS cascodes are now l=4, which gives 79.2 dB there.
+
+## Mirror load in triode
+
+The first load (w=1 l=20) ran in strong inversion with a Vdsat of 0.39 V and 8 mV of headroom at tt, and widening it alone pushed the PMOS cascode into triode at fs_hot (-190 mV). The load is now w=4 l=20 and the vbpc diode w=0.84, which leave at least 55 mV on every signal-path device at every corner (bench block_bias, worst at fast_hot).
+
+## Operating point of the floating nodes
+
+At 27 C and 70 C the operating point needs up to a few thousand Newton iterations, so every deck sets itl1 to 10000. At 0 C no setting tried (itl1 up to 1e5, gmin and source stepping, pivtol 1e-30, rshunt, KLU) finds an operating point with the kit's junction model below a gmin of 1e-14 S. There the pseudo-resistor conductance is near 1e-16 S, and a single pfet_01v8 with junction areas between two fixed nodes already fails; without junction areas it converges. When the Newton solve fails, ngspice falls back to a transient operating point without saying so in the figures, which gave a channel drawing 0.45 uA with vo at 0.43 V. The decks therefore use 1e-14 S at 0 C and 1e-21 S otherwise, print the value as gmin_s, and exit with an error when vo is more than 50 mV from vref after the operating point.
+
+The decade check was run on the ac deck as `signoff sim` wrote it, with only the gmin value changed:
+
+| corner | gmin (S) | gain (dB) | f_low (Hz) | f_high (Hz) |
+|---|---|---|---|---|
+| fs_hot | 1e-21 | 39.762 | 0.18910 | 4432.4 |
+| fs_hot | 1e-22 | 39.762 | 0.18909 | 4432.4 |
+| slow_cold | 1e-13 | 39.780 | 8.7e-3 | 4812.4 |
+| slow_cold | 1e-14 | 39.780 | 9.0e-4 | 4815.5 |
+| slow_cold | 1e-15 | no operating point | | |
+
+At fs_hot a decade lower moves no figure. At slow_cold a decade lower could not be run, and the decade above moves f_low tenfold, so f_low at slow_cold and sf_cold is set by gmin and is an upper bound of the true corner. Gain and f_high do not move there. Gmin also shifts xp and xn by -34 mV at slow_cold (bench ac), against under 1 mV at the hot corners.
+
+## Two channels in one noise deck
+
+A noise deck with a second channel for the test_short run did not converge at tt and took 75 s. The deck now holds one channel and changes it with `alter` between the normal and the test_short run.
+
+## Pseudo-resistor device
+
+pfet_01v8_lvt was tried for the pseudo-resistor because it converges at 0 C, but a pair measures 1e9 ohm at 70 C, a thousand times too little. The pseudo-resistor stays in pfet_01v8 (5e12 ohm for four pairs at fs_hot).
+
+## Output load
+
+The kit's cap_var_lvt varactor loses 45 % of its capacitance at vo = 0.4 V at ss, because its knee lies at 0.33 to 0.45 V. lesvia_cload uses eight pfet_01v8 gates in accumulation over their own n-well tied to vss, which stay within -12 % and +7 % of 11 pF from 0.4 to 1.1 V at every corner (bench block_cload).
+
+## Fold sink transconductance
+
+The plan held the sinks' gm to a fifth of the pair's. At 2.25 uA that needs a Vdsat near 0.45 V, which leaves vo no room below vref at 1.62 V. The sinks run at a Vdsat near 0.25 V instead, with gm about 0.45 of the pair's (the l=20 table row at the same current per square), and contribute 1.9 uVrms of the 3.0 uVrms total (make noise-breakdown). The noise row still holds with 2 uVrms of margin.
+
+## Noise the model does not show
+
+The kit's BSIM4 junctions carry no shot noise, so `.noise` leaves out most of the pseudo-resistor noise at the hot corners, where the junctions carry the current. By hand, 4kT/R for two 5e12 ohm pseudo-resistors referred through Cin adds about 0.7 uVrms at fs_hot, which takes 3.03 to about 3.1 uVrms.
+
+## Settling after power-up
+
+`make powerup` ramps vdd, vref and the bias current from zero in 10 us, with every node at 0 V, and measures when out last comes within 50 mV of its operating point: 88 us at tt and 85 us at fs_hot (bench powerup). Two seconds after the ramp out is still 12 mV above its operating point at tt, because xp and xn settle through the pseudo-resistors.
