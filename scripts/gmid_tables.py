@@ -217,6 +217,18 @@ def fit_flicker(freq, psd, exponent_range=(0.3, 2.0)):
 
 # ngspice output
 
+
+def numeric_rows(path, rows, width):
+    data = np.empty((len(rows), width))
+    for index, fields in enumerate(rows):
+        if len(fields) != width:
+            raise GmidError(f"{path}: row {index + 1} has {len(fields)} fields")
+        try:
+            data[index] = [float(field) for field in fields]
+        except ValueError as exc:
+            raise GmidError(f"{path}: row {index + 1} is not numeric") from exc
+    return data
+
 def read_wrdata(path, columns, rows):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -231,14 +243,7 @@ def read_wrdata(path, columns, rows):
     body = lines[1:]
     if len(body) != rows:
         raise GmidError(f"{path}: {len(body)} rows, expected {rows}")
-    data = np.empty((rows, len(columns)))
-    for index, fields in enumerate(body):
-        if len(fields) != len(columns):
-            raise GmidError(f"{path}: row {index + 1} has {len(fields)} fields")
-        try:
-            data[index] = [float(field) for field in fields]
-        except ValueError as exc:
-            raise GmidError(f"{path}: row {index + 1} is not numeric") from exc
+    data = numeric_rows(path, body, len(columns))
     if not np.all(np.isfinite(data)):
         raise GmidError(f"{path}: NaN or infinite values")
     return data
@@ -563,15 +568,7 @@ def read_table(path):
     if len(lines) < 2:
         raise GmidError(f"{path}: no rows")
     columns = lines[0].split(",")
-    data = np.empty((len(lines) - 1, len(columns)))
-    for index, line in enumerate(lines[1:]):
-        fields = line.split(",")
-        if len(fields) != len(columns):
-            raise GmidError(f"{path}: row {index + 1} has {len(fields)} fields")
-        try:
-            data[index] = [float(field) for field in fields]
-        except ValueError as exc:
-            raise GmidError(f"{path}: row {index + 1} is not numeric") from exc
+    data = numeric_rows(path, [line.split(",") for line in lines[1:]], len(columns))
     if not np.all(np.isfinite(data[:, [columns.index("l_um")]])):
         raise GmidError(f"{path}: NaN in the length column")
     return {name: data[:, k] for k, name in enumerate(columns)}
