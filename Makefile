@@ -9,11 +9,18 @@ deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the whole channel at one corner, with its figures
+MAIN_BENCHES := channel ac noise power testmode loop
+
 run: deps
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
-	for bench in channel ac noise power testmode loop; do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) | head -1 || exit 1; \
-	done
+	@mkdir -p build/run
+	@for bench in $(MAIN_BENCHES); do \
+		( $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) > build/run/$$bench.log 2>&1; echo $$? > build/run/$$bench.rc ) & \
+	done; wait
+	@status=0; for bench in $(MAIN_BENCHES); do \
+		head -n 1 build/run/$$bench.log; \
+		[ "$$(cat build/run/$$bench.rc)" = 0 ] || { echo "error: bench $$bench failed, see build/run/$$bench.log"; status=1; }; \
+	done; exit $$status
 
 test: pytest signoff
 
@@ -33,7 +40,11 @@ caps:
 
 # outside CI: settling of out after a supply ramp, at tt and fs_hot
 powerup:
-	for corner in tt fs_hot; do $(SIGNOFF) sim $(CONFIG) powerup --corner $$corner | head -1 || exit 1; done
+	@mkdir -p build/run
+	@for corner in tt fs_hot; do \
+		$(SIGNOFF) sim $(CONFIG) powerup --corner $$corner > build/run/powerup_$$corner.log 2>&1 || { cat build/run/powerup_$$corner.log; exit 1; }; \
+		head -n 1 build/run/powerup_$$corner.log; \
+	done
 
 # outside CI: per-device noise at tt and fs_hot
 noise-breakdown:
