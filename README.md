@@ -68,6 +68,8 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 | `make run` | installs the Python packages and runs the whole channel at the typical corner (channel, ac, noise, power, testmode and loop benches), printing their figures |
 | `make test` | installs the Python packages, runs the project's own tests (pytest) and then `signoff run signoff/lesvia.toml` over all five corners |
 
+`.ci/run` calls `make test`; its run on a clean clone with an empty HOME took 145 s on 8 cores (2026-12-25), against an aim of 30 minutes.
+
 `make run CORNER=fs_hot` runs another corner. The machine must have ngspice, the SKY130 kit under `$PDK_ROOT` and the `signoff` command, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Other targets, outside CI: `make tables` regenerates the device tables and the plot, `make caps` retypes the capacitor array, `make powerup` records the output settling after a supply ramp at tt and fs_hot, and `make noise-breakdown` prints the table above.
