@@ -39,7 +39,7 @@ All figures below come from one run of `signoff run signoff/lesvia.toml` on the 
 | OTA open-loop gain at 10 Hz | at least 76 dB | 79.2 dB | fs_hot | block_ota |
 | smallest headroom (Vds less Vdsat) | at least 0 mV | 55 mV | fast_hot | block_bias |
 
-The stretch noise row (3 uVrms) is missed at fast_hot by 0.03 uVrms, and the stretch lower-corner row (0.5 Hz) is met. The model, logic and flow rows have no bench yet and stand in `signoff/pending`, which lists every open item with its reason.
+The stretch noise row (3 uVrms) is missed at fast_hot and fs_hot by 0.03 uVrms, and the stretch lower-corner row (0.5 Hz) is met. The model, logic and flow rows have no bench yet and stand in `signoff/pending`, which lists every open item with its reason.
 
 At the cold corners ngspice finds no operating point with the kit's junction model below a gmin of 1e-14 S, so those corners run at 1e-14 S, where the pseudo-resistors are shunted and the reported lower corner is an upper bound. The other corners run at 1e-21 S. `doc/design_notes.md` records the runs behind this.
 
