@@ -87,7 +87,10 @@ def read_gain(log_text):
     match = re.search(r"^midband_gain = (\S+)$", log_text, re.M)
     if not match:
         raise BreakdownError("no midband_gain line in the run log")
-    return float(match.group(1))
+    try:
+        return float(match.group(1))
+    except ValueError as error:
+        raise BreakdownError(f"midband_gain is not a number: {match.group(1)}") from error
 
 
 def table(corner, rows):

@@ -72,3 +72,5 @@ def test_gain_must_be_read():
     with pytest.raises(nb.BreakdownError):
         nb.read_gain("no gain here\n")
     assert nb.read_gain("x\nmidband_gain = 97.5\n") == pytest.approx(97.5)
+    with pytest.raises(nb.BreakdownError, match="not a number"):
+        nb.read_gain("midband_gain = abc\n")
