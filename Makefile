@@ -3,7 +3,11 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/lesvia.toml
 
-.PHONY: deps run test pytest signoff tables caps powerup noise-breakdown gmin-check clean
+.PHONY: signoff-tool deps run test pytest signoff tables caps powerup noise-breakdown gmin-check clean
+
+# the project's sign-off tool must be on the PATH
+signoff-tool:
+	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -11,8 +15,7 @@ deps:
 # the whole channel at one corner, with its figures
 MAIN_BENCHES := channel ac noise power testmode loop
 
-run: deps
-	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
+run: deps signoff-tool
 	@mkdir -p build/run
 	@for bench in $(MAIN_BENCHES); do \
 		( $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) > build/run/$$bench.log 2>&1; echo $$? > build/run/$$bench.rc ) & \
@@ -27,8 +30,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
+signoff: signoff-tool
 	@echo "signoff/pending:"; cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
