@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/lesvia.toml
 
-.PHONY: signoff-tool deps run test pytest signoff tables caps powerup noise-breakdown gmin-check clean
+.PHONY: signoff-tool deps run test pytest signoff rebuilt tables caps powerup noise-breakdown crossings clean
 
 # the project's sign-off tool must be on the PATH
 signoff-tool:
@@ -30,7 +30,12 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: signoff-tool
+# generated netlists typed again, for signoff to compare with the committed ones
+rebuilt:
+	@mkdir -p build/rebuilt
+	$(PYTHON) scripts/gen_caps.py build/rebuilt/lesvia_caps.sp
+
+signoff: signoff-tool rebuilt
 	@echo "signoff/pending:"; cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
@@ -54,6 +59,11 @@ noise-breakdown:
 		$(SIGNOFF) sim $(CONFIG) noise_breakdown --corner $$corner >/dev/null || exit 1; \
 		$(PYTHON) scripts/noise_breakdown.py $$corner || exit 1; \
 	done
+
+# outside CI: shortest bench of each block at the range crossings, and 300 cmrr samples at tt
+crossings: deps signoff-tool
+	@mkdir -p build
+	$(PYTHON) scripts/crossings.py --jobs 4 > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

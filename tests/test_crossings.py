@@ -1,0 +1,66 @@
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import crossings  # noqa: E402
+
+LIMITS = '''kind = "models"
+kit = "sky130"
+
+[models]
+no_liberty = "three words here"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 39
+
+[[spec]]
+name = "power"
+figure = "power.power_uw"
+max = 12
+corners = ["tt"]
+reason = "typical only"
+'''
+
+CONFIG = '''include = "signoff/lesvia.limits.toml"
+
+[library]
+cells = ["lesvia_ota"]
+
+[[bench]]
+name = "ac"
+deck = "benches/ac.sp"
+'''
+
+
+def test_corners_replaced_and_named_rows_dropped():
+    text = crossings.crossing_config(CONFIG, LIMITS)
+    parsed = tomllib.loads(text)
+    names = [corner["name"] for corner in parsed["corner"]]
+    assert names == [name for name, *_ in crossings.CROSSINGS]
+    assert [row["name"] for row in parsed["spec"]] == ["gain"]
+    assert parsed["library"]["cells"] == ["lesvia_ota"]
+    assert parsed["kind"] == "models" and "include" not in parsed
+    hot = next(corner for corner in parsed["corner"] if corner["name"] == "ss_hot")
+    assert (hot["process"], hot["temp"], hot["res"]) == ("ss", 70, "high")
+
+
+def test_passives_oppose_the_transistors():
+    for name, process, vdd, temp, rescap in crossings.CROSSINGS:
+        if "passives" in name:
+            assert rescap == ("low" if process in ("ss", "sf") else "high")
+
+
+def test_config_without_the_limits_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.crossing_config(CONFIG.replace("lesvia.limits", "other.limits"), LIMITS)
