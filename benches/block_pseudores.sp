@@ -1,7 +1,8 @@
-lesvia block pseudores: small-signal resistance of one pseudo-resistor at vref
+lesvia block pseudores: small-signal resistance of one pseudo-resistor at vref with its gates at vdd
+vdd vdd 0 {vdd}
 vref vref 0 0.7
 vb b 0 dc 0.7 ac 1
-xpr vref b lesvia_pseudores
+xpr vref b vdd lesvia_pseudores
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
-lesvia loop: loop gain of the channel broken at vo with Tian's double injection
-* the core and channel are written out here with the break between the ota output (vo)
-* and everything it drives (vo_load)
+lesvia loop: loop gain of the channel broken between the core's vo and vfb with Tian's double injection, in normal and settle mode
+.include $ROOT/spice/lesvia_core.sp
 
 vdd vdd 0 {vdd}
 vref vref 0 0.7
@@ -14,26 +13,27 @@ vti tid 0 0
 rti tid test_inject 10k
 rtin vref test_in 10k
 
-* core
-xbias ibias vbpc vbn vbnc vdd 0 lesvia_bias
-xota xp xn vo ibias vbpc vbn vbnc vdd 0 lesvia_ota
-xprp xp vref lesvia_pseudores
-xprn xn vo_load lesvia_pseudores
-xcaps in_p in_n xp xn vref vo_load tplate lesvia_caps
-cwxp xp 0 20f
-cwxn xn 0 20f
-cwvo vo_load 0 30f
+* settle pin: the coupling capacitor turns the step at power-up into a pulse of about 40 ms, which
+* the operating point's transient applies; vsl at vdd holds the pin high for the settle-mode run
+vse sed 0 {vdd}
+cse sed sep 60n
+rsd sep slo 1meg
+vsl slo 0 0
+rse sep settle 10k
 
-* rest of the channel
-xcload vo_load 0 lesvia_cload
-xsf vo_load out ibias vdd 0 lesvia_sf
-xtestsw in_p in_n vref test_in tplate short short_b inject inject_b test_short test_inject vbn vdd 0 lesvia_testsw
-xtestctl test_short test_inject short short_b inject inject_b vdd 0 lesvia_testctl
+* the core as one block; the probe sits between the ota output (vo) and everything it drives (vfb)
+xcore in_p in_n vref ibias vo vfb xp xn tplate vbn settle_buffered settle_b vdd 0 lesvia_core
+
+* rest of the channel, on the vfb side of the probe
+xcload vfb 0 lesvia_cload
+xsf vfb out ibias vdd 0 lesvia_sf
+xtestsw in_p in_n vref test_in tplate short short_b inject inject_b test_short test_inject settle vbn vdd 0 lesvia_testsw
+xtestctl test_short test_inject settle short short_b inject inject_b settle_buffered settle_b vdd 0 lesvia_testctl
 cwout out 0 30f
 cconv out 0 1p
 
 * probe
-vinj vo vo_load dc 0 ac 1
+vinj vo vfb dc 0 ac 1
 iinj 0 vo dc 0 ac 0
 
 .control
@@ -54,18 +54,50 @@ option gmin=$gmin_value
 option itl1=10000
 echo "gmin_s = $gmin_value"
 
+* settled state
+* with g at vdd the floating nodes have no usable dc solution, so every operating point is the
+* end of an 80 ms transient from power-up that applies the settle pulse and releases it
+optran 0 0 0 20u 80m 0
+
+* normal mode
 op
+let vdd_value = v(vdd)
+set vdd_level = "$&vdd_value"
 if abs(v(vo) - v(vref)) > 0.05
   echo "error: no operating point, vo is not at vref"
   quit 1
 end
+if v(settle_buffered) > 0.1*v(vdd)
+  echo "error: the settle pulse did not end before the operating point"
+  quit 1
+end
 
-save v(vo) i(vinj)
+save v(vo) i(vinj) v(vref) v(vdd) v(settle_buffered)
 ac dec 20 0.1 1e7
 wrdata loop_voltage.txt v(vo) i(vinj)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 0.1 1e7
 wrdata loop_current.txt v(vo) i(vinj)
+
+* settle mode, pin held high
+alter vsl dc=$vdd_level
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+op
+if abs(v(vo) - v(vref)) > 0.05
+  echo "error: no operating point in settle mode, vo is not at vref"
+  quit 1
+end
+if v(settle_buffered) < 0.9*v(vdd)
+  echo "error: settle is not high in the settle-mode run"
+  quit 1
+end
+ac dec 20 0.1 1e7
+wrdata loop_settle_voltage.txt v(vo) i(vinj)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 0.1 1e7
+wrdata loop_settle_current.txt v(vo) i(vinj)
 .endc
 .end

@@ -15,10 +15,16 @@ vts tsd 0 0
 rts tsd test_short 10k
 vti tid 0 0
 rti tid test_inject 10k
+* settle pin: the source steps to vdd at power-up and the coupling capacitor makes a pulse of
+* about 40 ms, which the operating point's transient applies before the analyses
+vse sed 0 {vdd}
+cse sed sep 60n
+rsd sep 0 1meg
+rse sep settle 10k
 vtin tin vref dc 0 ac 0
 rtin tin test_in 10k
 
-xdut vdd 0 in_p in_n vref ibias out test_short test_inject test_in lesvia_channel
+xdut vdd 0 in_p in_n vref ibias out test_short test_inject test_in settle lesvia_channel
 cconv out 0 1p
 
 .control
@@ -36,11 +42,20 @@ option gmin=$gmin_value
 option itl1=10000
 echo "gmin_s = $gmin_value"
 
+* settled state
+* with g at vdd the floating nodes have no usable dc solution, so every operating point is the
+* end of an 80 ms transient from power-up that applies the settle pulse and releases it
+optran 0 0 0 20u 80m 0
+
 op
 let vdd_value = v(vdd)
 set vdd_level = "$&vdd_value"
 if abs(v(xdut.vo) - v(vref)) > 0.05
   echo "error: no operating point, vo is not at vref"
+  quit 1
+end
+if v(xdut.settle_buffered) > 0.1*v(vdd)
+  echo "error: the settle pulse did not end before the operating point"
   quit 1
 end
 

@@ -519,6 +519,8 @@ def parse_arguments(arguments):
     loop.add_argument("--node", default="vo")
     loop.add_argument("--source", default="vinj")
     loop.add_argument("--at", type=float, default=10.0, metavar="HZ")
+    loop.add_argument("--settle", nargs=2, metavar=("VOLTAGE_FILE", "CURRENT_FILE"),
+                      help="the same two runs with settle high, printed as settle_phase_margin_deg and so on")
 
     power = kinds.add_parser("power", help="power_uw")
     power.add_argument("file")
@@ -553,6 +555,9 @@ def run(arguments):
                                 tuple(options.band), options.output)
     elif options.kind == "loop":
         figures = measure_loop(options.voltage_file, options.current_file, options.node, options.source, options.at)
+        if options.settle:
+            settle = measure_loop(*options.settle, options.node, options.source, options.at)
+            figures.update({f"settle_{name}": value for name, value in settle.items()})
     elif options.kind == "power":
         figures = measure_power(options.file, options.window, options.supply)
     elif options.kind == "tran":

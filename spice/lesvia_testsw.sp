@@ -13,7 +13,7 @@ xm9 n8 vbn n9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 p
 xm10 n9 vbn bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends lesvia_testsw_stack
 
-.subckt lesvia_testsw in_p in_n vref test_in tplate short short_b inject inject_b test_short test_inject vbn vdd vss
+.subckt lesvia_testsw in_p in_n vref test_in tplate short short_b inject inject_b test_short test_inject settle vbn vdd vss
 
 * input shorts Ssp and Ssn
 * w=8 keeps them under 2 kohm at vref at every corner. They close only onto vref, so their
@@ -31,12 +31,14 @@ xsti_p test_in inject_b tplate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=
 xstr_n vref inject_b tplate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstr_p vref inject tplate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* test pin pull-downs
+* pin pull-downs
 * 20 in series at 0.5/20 have 1/23 of the w/l of the vbn reference in lesvia_bias (4 x 1.25/11),
 * for about 10 nA with the pin high
 xpds1 test_short pds1 vbn vss lesvia_testsw_stack
 xpds2 pds1 vss vbn vss lesvia_testsw_stack
 xpdi1 test_inject pdi1 vbn vss lesvia_testsw_stack
 xpdi2 pdi1 vss vbn vss lesvia_testsw_stack
+xpse1 settle pse1 vbn vss lesvia_testsw_stack
+xpse2 pse1 vss vbn vss lesvia_testsw_stack
 
 .ends lesvia_testsw

@@ -313,6 +313,22 @@ def test_loop_tian_probe_on_known_loop(tmp_path):
     assert abs(single_figures["loop_gain_db"] - gain_10hz) > 3.0
 
 
+def test_loop_settle_runs_get_their_own_names(tmp_path):
+    run_ngspice(LOOP_DECK, tmp_path)
+    voltage_run, current_run = tmp_path / "loop_voltage.txt", tmp_path / "loop_current.txt"
+    result = run_script("loop", voltage_run, current_run, "--node", "n2", "--settle", voltage_run, current_run)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["settle_phase_margin_deg"] == pytest.approx(figures["phase_margin_deg"], abs=1e-6)
+    assert figures["settle_loop_gain_db"] == pytest.approx(figures["loop_gain_db"], abs=1e-6)
+
+    missing = run_script("loop", voltage_run, current_run, "--node", "n2", "--settle", voltage_run,
+                         tmp_path / "absent.txt")
+    assert missing.returncode != 0
+    assert "settle_phase_margin_deg" not in missing.stdout
+    assert "absent.txt" in missing.stderr
+
+
 def test_loop_fails_without_unity_crossing(tmp_path):
     frequency = sweep(1.0, 1e6, 10)
     loop_gain = 1e4 / (1 + 1j * frequency / 1e7)
