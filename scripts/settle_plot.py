@@ -29,7 +29,7 @@ def last_pulse(time, pin):
     return crossing(rising[-1]), crossing(falling[-1])
 
 
-def plot(table_path, image_path, after=60e-3):
+def plot(table_path, image_path, after=60e-3, title=None):
     table = read_table(table_path)
     if table.scale_name != "time":
         raise MeasureError(f"{table_path}: scale is {table.scale_name}, a transient table was expected")
@@ -56,6 +56,8 @@ def plot(table_path, image_path, after=60e-3):
     top.set_ylim(-40, 40)
     top.set_ylabel("out against no step (mV)")
     top.legend(fontsize=8, loc="upper right")
+    if title:
+        top.set_title(title, fontsize=9)
     bottom.semilogy(milliseconds, 1e3 * np.maximum(np.abs(xp), 1e-6), label="xp against vref")
     bottom.semilogy(milliseconds, 1e3 * np.maximum(np.abs(xn), 1e-6), label="xn against no step")
     bottom.axvspan(1e3 * (start - release), 0, color="0.9")
@@ -74,9 +76,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="settle_plot.py", description=__doc__)
     parser.add_argument("table", help="settle.txt written by benches/settle.sp")
     parser.add_argument("image")
+    parser.add_argument("--title", help="for example the bench, corner and netlist")
     options = parser.parse_args(arguments)
     try:
-        start, release = plot(options.table, options.image)
+        start, release = plot(options.table, options.image, title=options.title)
     except MeasureError as error:
         print(f"settle_plot: {error}", file=sys.stderr)
         return 1
