@@ -4,8 +4,11 @@
 * replica of one stack device, well on its source like the stack's pairs
 xmrep vref replica replica vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* replica sink
-* twenty l=20 devices in series copy the vbn stack (4 x 1.25/11) at about 1/23, near 10 nA
+* replica sink, switched off with settle low
+* twenty l=20 devices in series copy the vbn stack (4 x 1.25/11) at about 1/23, near 10 nA.
+* Less current buys no margin at fs_hot, where the replica runs with under 30 mV across it,
+* and slows the cold corners, so 10 nA is kept.
+* minimum enable device, in series with a stack 400 um long
 xmen sink0 settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xms1 replica vbn sink1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xms2 sink1 vbn sink2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -28,11 +31,11 @@ xms18 sink17 vbn sink18 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145
 xms19 sink18 vbn sink19 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xms20 sink19 vbn sink0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pass gate from the replica to g
+* pass gate from the replica to g, minimum because it carries only the replica's current
 * the replica's drain stays off g while settle is low, because g at vdd would forward-bias its drain to the well at vref
 xmpass_n replica settle g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpass_p replica settle_b g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pull-up of g while settle is low
+* pull-up of g while settle is low, minimum because g carries only the stacks' gates
 xmup g settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends lesvia_settle
