@@ -48,7 +48,7 @@ A noise deck with a second channel for the test_short run did not converge at tt
 
 ## Pseudo-resistor device
 
-pfet_01v8_lvt was tried for the pseudo-resistor because it converges at 0 C, but a pair measures 1e9 ohm at 70 C, a thousand times too little. The pseudo-resistor stays in pfet_01v8 (5e12 ohm for four pairs at fs_hot).
+pfet_01v8_lvt was tried for the first-cut pseudo-resistor because it converges at 0 C, but with each gate on its pair's middle node a pair measures 1e9 ohm at 70 C, a thousand times too little, so the first cut used pfet_01v8 (5e12 ohm for four pairs at fs_hot). Once the gates moved to the settle line g, which sits at vdd in normal operation, the channels are off by 0.6 V or more and only the junctions conduct. The stacks are now pfet_01v8_lvt at l=0.5 with the same junction areas, which measure 2.7e13 ohm at fs_hot and fast_hot (bench block_pseudores, g at vdd).
 
 ## Output load
 
@@ -65,3 +65,35 @@ The kit's BSIM4 junctions carry no shot noise, so `.noise` leaves out most of th
 ## Settling after power-up
 
 `make powerup` ramps vdd, vref and the bias current from zero in 10 us, with every node at 0 V, and measures when out last comes within 50 mV of its operating point: 88 us at tt and 85 us at fs_hot (bench powerup). Two seconds after the ramp out is still 12 mV above its operating point at tt, because xp and xn settle through the pseudo-resistors.
+
+## Operating point with the gates at vdd
+
+With the stacks' gates at vdd, the channel's operating point at tt failed Newton, gmin and source stepping, and ngspice's fallback left vo away from vref (bench ac, tt). An operating point with settle low taken after one with settle high converged to xp 0.735 V, xn 0.806 V and vo 0.473 V, with the stacks' internal nodes at 1.31 to 1.46 V, and an abstol of 1e-20 A gave the same point. With g at vdd the stacks carry femtoamperes and their wells float up, so that DC solution is a balance reached over minutes, not the state that a settle pulse leaves. Every bench therefore takes its operating point from ngspice's transient operating point (`optran 0 0 0 20u 80m 0`), an 80 ms transient from power-up in which a 60 nF coupling capacitor turns the settle source's step into a pulse of about 40 ms. The benches check that the buffered settle line is low and that vo is at vref, and xp then sits within 0.1 mV of vref at every corner (bench ac).
+
+The Newton operating point of the channel bench with settle high was correct in a plain ngspice run but converged to xp at -2.2e12 V at tt under the start-up file that signoff writes. The cause was not found, so the transient benches use the transient operating point as well.
+
+## Replica current and settle pulse length
+
+The replica sink of the settle driver is 20 devices of w=0.5 l=20 in series from vbn, about 10 nA. g_on and the on resistance of one stack come from one-off decks on the signoff headers (not committed), the margins from the loop bench with settle high.
+
+| corner | g_on (V) | R_on of one stack (ohm) | settle-mode phase margin (deg) |
+|---|---|---|---|
+| tt | 0.448 | 5.1e7 | 32.9 |
+| slow_cold | 0.278 | 5.8e7 | 37.4 |
+| fast_hot | 0.629 | 3.1e7 | 25.0 |
+| sf_cold | 0.212 | 6.4e7 | 38.9 |
+| fs_hot | 0.671 | 2.0e7 | 21.4 |
+
+A sink of thirty devices (6.7 nA) raised R_on only from 2.0e7 to 2.2e7 ohm at fs_hot, where the replica runs in its linear region with under 30 mV across it, while the cold corners slowed by about 45 % (9.4e7 ohm at sf_cold). The margin at fs_hot cannot be bought with less current, so 10 nA is kept.
+
+The pulse is 20 ms. At fs_hot the channel after the 0.5 V common step down rings by about 40 mV early in the pulse and is within about 1 mV at release, and at sf_cold xp comes within 0.1 mV of vref about 10 ms into the pulse after the differential step (bench settle, `doc/settle_waveforms.png` at fs_hot).
+
+## Common step down at the cold corners
+
+After a 0.5 V common step down held for 1 s, a 20 ms pulse leaves xp and xn 1.63 mV below vref at sf_cold and 0.29 mV below at slow_cold. A stack whose far end is below vref draws only about the replica's current, so the input capacitors recharge slowly. Both sides carry the same residue, so out moves only 0.07 mV and every settle row holds (bench settle).
+
+## Stacks after release
+
+At release g swings to vdd and pushes the stacks' internal nodes and wells about 0.75 V above their ends (1.45 V at tt, in the bench ac operating point). The junctions are then reverse biased, and f_low falls to 1.2e-4 Hz at tt and fast_hot, against 0.010 Hz at fs_hot (bench ac). Whether the channel drifts over minutes toward the DC state found with settle low was not simulated; the settle bench covers 1 s after release.
+
+The input_step bench has no settle pulse, and still shows the OTA off at sf_cold (vo 0.15 V) and low at slow_cold (0.29 V) after its common step. It holds no row; the settle bench covers the same event with a pulse.
