@@ -52,13 +52,16 @@ if v(xdut.settle_buffered) > 0.1*v(vdd)
   echo "error: the settle pulse did not end before the operating point"
   quit 1
 end
-let tail_before = 16e6*@m.xdut.xcore.xota.xmt1.msky130_fd_pr__pfet_01v8[id]
-echo "tail_before_ua = $&tail_before"
 
-save v(xdut.xp) v(xdut.xn) v(xdut.vo) v(vref) v(in_p) v(xdut.xcore.xota.tail)
+* only nets labelled in the drawn core; the supply current stands for the ota's tail
+let supply_before = -1e6*i(vdd)
+echo "supply_before_ua = $&supply_before"
+
+save v(xdut.xp) v(xdut.xn) v(xdut.vo) v(vref) v(in_p) i(vdd)
 tran 10u 100m 0 100u
+let supply_ua = -1e6*i(vdd)
 meas tran xp_after_v find v(xdut.xp) at=5m
-meas tran tail_node_after_v find v(xdut.xcore.xota.tail) at=5m
+meas tran supply_after_ua find supply_ua at=5m
 meas tran vo_after_v find v(xdut.vo) at=5m
 meas tran vo_end_v find v(xdut.vo) at=100m
 meas tran xp_end_v find v(xdut.xp) at=100m
