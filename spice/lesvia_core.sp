@@ -6,9 +6,4 @@ xprp xp vref lesvia_pseudores
 xprn xn vo lesvia_pseudores
 xcaps in_p in_n xp xn vref vo tplate lesvia_caps
 
-* estimated wire loads, to be removed once the core is drawn
-* top-plate routing over the array for xp and xn, and the run to the load and follower for vo
-cwxp xp vss 20f
-cwxn xn vss 20f
-cwvo vo vss 30f
 .ends lesvia_core
