@@ -37,7 +37,7 @@ ROW_MAX = 160.0
 UNIT = 9.85
 PITCH = 13.5
 COLUMNS, ROWS = 17, 12
-STRAP = 2.0
+STRAP = 1.0
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -206,7 +206,7 @@ def plan_rows(devices):
         return [(device, w) for device in group for w in split(device)]
 
     groups = [expand(sinks), expand(bias_stacks), expand(nmos), expand(lvt), expand(mirrored), fingers,
-              expand(stacks + settle)]
+              expand(settle), expand(stacks)]
     rows = []
     for group in groups:
         row, width = [], 0.0
@@ -226,12 +226,12 @@ def well_key(device):
     return (device["kind"], device["nodes"][3])
 
 
-def place_row(cell, row, y):
-    """Draws one row at base y; returns source/drain stubs, gate stubs, width and height."""
+def place_row(cell, row, y, x=0.0):
+    """Draws one row from (x, y); returns source/drain stubs, gate stubs, right end and height."""
     height = max(w for _, w in row)
     tap_height = max(0.58, height)
     sd_stubs, gate_stubs = [], []
-    x, start, last_tap = 0.0, 0.0, None
+    start, last_tap = x, None
 
     def tap(pmos, body):
         nonlocal x, last_tap
@@ -322,7 +322,7 @@ def draw_array(cell, places, x0, y0, spines, links):
         # adds met4 to met3 overlap in the extraction that the capm shields in silicon
         rect(cell, MET4, cx - STRAP / 2, cy - half + 0.3, cx + STRAP / 2, cy + half - 0.3)
         count = int((UNIT - 1.0 - 0.2) / 0.8) + 1
-        for i in (-0.4, 0.4):
+        for i in (-0.2, 0.2):
             for j in range(count):
                 square(cell, VIA3, cx + i, cy - (count - 1) * 0.4 + j * 0.8, 0.2)
 
@@ -431,9 +431,9 @@ def draw(spice_folder):
     for row in rows:
         sd_stubs, gate_stubs, width, height = place_row(scratch, row, 0.0)
         drawn.append((row, sd_stubs, gate_stubs, width, height))
-    block_width = max(item[3] for item in drawn)
-    array_width = (COLUMNS + 2) * PITCH
-    spine_x0 = max(block_width, array_width) + 4.0
+    # rows end flush with the array's right edge, next to the spines
+    right = max([item[3] for item in drawn] + [(COLUMNS + 2) * PITCH])
+    spine_x0 = right + 4.0
 
     channels = []
     for row, sd_stubs, gate_stubs, width, height in drawn:
@@ -450,6 +450,8 @@ def draw(spice_folder):
 
     y = 0.0
     for row, sd_stubs, gate_stubs, width, height in drawn:
+        sd_stubs = [(x + right - width, net, bottom) for x, net, bottom in sd_stubs]
+        gate_stubs = [(x + right - width, net) for x, net in gate_stubs]
         plans = []
         for stubs in (gate_stubs, [(x, net) for x, net, _ in sd_stubs]):
             intervals = {}
@@ -462,7 +464,7 @@ def draw(spice_folder):
             plans.append((intervals, assign_tracks(intervals)))
         gate_tracks = max(plans[0][1].values()) + 1
         base = y + 1.2 + gate_tracks * TRACK_PITCH
-        sd_stubs, gate_stubs, width, height = place_row(cell, row, base)
+        sd_stubs, gate_stubs, _, height = place_row(cell, row, base, right - width)
 
         def route(intervals, tracks, stubs, track_y, upward):
             for net, (x0, x1) in intervals.items():
