@@ -175,7 +175,7 @@ def plan_rows(devices):
 
     stacks = pick(lambda d: d["block"] == "lesvia_pseudores")
     settle = pick(lambda d: d["block"] == "lesvia_settle")
-    pair = pick(lambda d: d["w"] > FINGER_MAX)
+    pair = pick(lambda d: d["block"] == "lesvia_ota" and d["w"] > FINGER_MAX and d["nodes"][1] in ("xp", "xn"))
     sinks = sorted(pick(lambda d: d["kind"] == "nfet_01v8" and d["block"] == "lesvia_ota" and "xms" in d["name"]),
                    key=stack_key)
     bias_stacks = pick(lambda d: d["kind"] == "nfet_01v8" and d["l"] >= 10 and d["w"] > 1)
@@ -206,7 +206,7 @@ def plan_rows(devices):
         return [(device, w) for device in group for w in split(device)]
 
     groups = [expand(sinks), expand(bias_stacks), expand(nmos), expand(lvt), expand(mirrored), fingers,
-              expand(settle), expand(stacks)]
+              expand(stacks), expand(settle)]
     rows = []
     for group in groups:
         row, width = [], 0.0
