@@ -164,7 +164,7 @@ def stack_key(device):
 
 
 def plan_rows(devices):
-    """Rows of fingers (device, w), bottom to top."""
+    """Rows of fingers (device, w), bottom to top, and the index of the input pair's row."""
     mos = [d for d in devices if "w" in d]
 
     def pick(test):
@@ -207,8 +207,10 @@ def plan_rows(devices):
 
     groups = [expand(sinks), expand(bias_stacks), expand(nmos), expand(lvt), expand(mirrored), fingers,
               expand(stacks), expand(settle)]
-    rows = []
+    rows, centre = [], 0
     for group in groups:
+        if group is fingers:
+            centre = len(rows)
         row, width = [], 0.0
         for device, w in group:
             step = SD * 2 + device["l"] + GAP
@@ -219,7 +221,7 @@ def plan_rows(devices):
             width += step
         if row:
             rows.append(row)
-    return rows
+    return rows, centre
 
 
 def well_key(device):
@@ -308,7 +310,7 @@ def array_plan(caps):
     return places
 
 
-def draw_array(cell, places, x0, y0, spines, links):
+def draw_array(cell, places, x0, y0, links):
     """Draws the array with its dummy ring; cell (0, 0) is the ring's corner at (x0, y0)."""
     half = UNIT / 2
 
@@ -425,72 +427,66 @@ def draw(spice_folder):
     cell = library.new_cell(TOP)
 
     # transistor rows, bottom to top, each with gate tracks below and source/drain tracks above
-    rows = plan_rows(devices)
+    rows, centre_row = plan_rows(devices)
     scratch = gdstk.Cell("scratch")
-    drawn = []
-    for row in rows:
-        sd_stubs, gate_stubs, width, height = place_row(scratch, row, 0.0)
-        drawn.append((row, sd_stubs, gate_stubs, width, height))
-    # rows end flush with the array's right edge, next to the spines
-    right = max([item[3] for item in drawn] + [(COLUMNS + 2) * PITCH])
-    spine_x0 = right + 4.0
-
+    drawn = [place_row(scratch, row, 0.0) for row in rows]
     channels = []
-    for row, sd_stubs, gate_stubs, width, height in drawn:
-        channels.append([(x, net) for x, net in gate_stubs])
-        channels.append([(x, net) for x, net, _ in sd_stubs])
+    for sd_stubs, gate_stubs, _, _ in drawn:
+        channels += [[net for _, net in gate_stubs], [net for _, net, _ in sd_stubs]]
     uses = defaultdict(set)
     for index, channel in enumerate(channels):
-        for _, net in channel:
+        for net in channel:
             uses[net].add(index)
+
+    # spines between the array and the rows; xp and xn side by side between two quiet nets
     array_nets = {c["top"] for c in caps} | {c["bottom"] for c in caps} | {"vss"}
-    spine_nets = sorted({net for net, used in uses.items() if len(used) > 1} | set(ports) | array_nets)
+    shared = {net for net, used in uses.items() if len(used) > 1} | set(ports) | array_nets
+    last = ["vdd", "xp", "xn", "vss"]
+    spine_nets = sorted(shared - set(last)) + [net for net in last if net in shared]
+    spine_x0 = (COLUMNS + 2) * PITCH + 4.0
     spine_x = {net: spine_x0 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
     spine_ys = defaultdict(list)
+    left = spine_x0 + len(spine_nets) * SPINE_PITCH + 3.0
 
-    y = 0.0
-    for row, sd_stubs, gate_stubs, width, height in drawn:
-        sd_stubs = [(x + right - width, net, bottom) for x, net, bottom in sd_stubs]
-        gate_stubs = [(x + right - width, net) for x, net in gate_stubs]
+    def route(intervals, tracks, stubs, track_y, upward, base):
+        for net, (x0, x1) in intervals.items():
+            ty = track_y(tracks[net])
+            rect(cell, MET2, x0 - (0.2 if net in spine_x else 0.16), ty - TRACK / 2, x1 + 0.16, ty + TRACK / 2)
+            if net in spine_x:
+                square(cell, VIA2, spine_x[net], ty, 0.2)
+                spine_ys[net].append(ty)
+        for stub in stubs:
+            x, net = stub[0], stub[1]
+            ty = track_y(tracks[net])
+            start = stub[2] if upward else base - 0.27
+            end = ty + 0.16 if upward else ty - 0.16
+            rect(cell, MET1, x - STUB / 2, start, x + STUB / 2, end)
+            square(cell, VIA1, x, ty, 0.15)
+
+    y, centre_y = 0.0, 0.0
+    for index, row in enumerate(rows):
+        sd_stubs, gate_stubs, _, _ = drawn[index]
         plans = []
         for stubs in (gate_stubs, [(x, net) for x, net, _ in sd_stubs]):
             intervals = {}
             for x, net in stubs:
-                low, high = intervals.get(net, (x, x))
-                intervals[net] = (min(low, x), max(high, x))
-            for net in intervals:
+                low, high = intervals.get(net, (x + left, x + left))
+                intervals[net] = (min(low, x + left), max(high, x + left))
                 if net in spine_x:
-                    intervals[net] = (intervals[net][0], spine_x[net])
+                    intervals[net] = (spine_x[net], intervals[net][1])
             plans.append((intervals, assign_tracks(intervals)))
-        gate_tracks = max(plans[0][1].values()) + 1
-        base = y + 1.2 + gate_tracks * TRACK_PITCH
-        sd_stubs, gate_stubs, _, height = place_row(cell, row, base, right - width)
-
-        def route(intervals, tracks, stubs, track_y, upward):
-            for net, (x0, x1) in intervals.items():
-                ty = track_y(tracks[net])
-                rect(cell, MET2, x0 - 0.16, ty - TRACK / 2, x1 + (0.2 if net in spine_x else 0.16), ty + TRACK / 2)
-                if net in spine_x:
-                    square(cell, VIA2, spine_x[net], ty, 0.2)
-                    spine_ys[net].append(ty)
-            for stub in stubs:
-                x, net = stub[0], stub[1]
-                ty = track_y(tracks[net])
-                start = stub[2] if upward else base - 0.27
-                end = ty + 0.16 if upward else ty - 0.16
-                rect(cell, MET1, x - STUB / 2, start, x + STUB / 2, end)
-                square(cell, VIA1, x, ty, 0.15)
-
-        intervals, tracks = plans[0]
-        route(intervals, tracks, gate_stubs, lambda k: base - 1.2 - k * TRACK_PITCH, False)
-        intervals, tracks = plans[1]
+        base = y + 1.2 + (max(plans[0][1].values()) + 1) * TRACK_PITCH
+        sd_stubs, gate_stubs, _, height = place_row(cell, row, base, left)
+        route(*plans[0], gate_stubs, lambda k: base - 1.2 - k * TRACK_PITCH, False, base)
         top = base + height + 1.0
-        route(intervals, tracks, sd_stubs, lambda k: top + k * TRACK_PITCH, True)
-        y = top + max(tracks.values()) * TRACK_PITCH + 2.5
+        route(*plans[1], sd_stubs, lambda k: top + k * TRACK_PITCH, True, base)
+        if index == centre_row:
+            centre_y = base + height / 2
+        y = top + max(plans[1][1].values()) * TRACK_PITCH + 2.5
 
-    # capacitor array above the transistors
+    # capacitor array centred on the input pair, so that xp and xn run equally far
     links = []
-    _, ylow, yhigh = draw_array(cell, array_plan(caps), 0.0, y + 8.0, spine_x, links)
+    draw_array(cell, array_plan(caps), 0.0, centre_y - (ROWS + 2) * PITCH / 2, links)
     for net, layer, x0, ylink, width in links:
         sx = spine_x[net]
         rect(cell, layer, x0, ylink - width / 2, sx + 0.3, ylink + width / 2)
