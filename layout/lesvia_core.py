@@ -88,10 +88,7 @@ def flatten(subcircuits, name, nets, path, devices, block):
         return mapping.get(node, f"{path}{node}" if path else node)
 
     for words in circuit["items"]:
-        head = words[0].lower()
-        if head.startswith("c") or head.startswith("r"):
-            continue
-        if not head.startswith("x"):
+        if not words[0].lower().startswith("x"):
             raise SystemExit(f"error: {name}: cannot draw {words[0]}")
         positional = [word for word in words[1:] if "=" not in word]
         params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
@@ -112,7 +109,8 @@ def flatten(subcircuits, name, nets, path, devices, block):
 # transistors
 
 def draw_finger(cell, x, y, w, l, pmos):
-    """One contacted finger with its diffusion at (x, y); returns stub x of source, gate, drain."""
+    """One contacted finger with its diffusion corner at (x, y); returns the x of its left contacts, gate
+    and right contacts, and the lowest y of its contact metal."""
     length = SD + l + SD
     rect(cell, DIFF, x, y, x + length, y + w)
     rect(cell, PSDM if pmos else NSDM, x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
