@@ -3,6 +3,7 @@ lesvia ac: differential gain of the whole channel from 1e-7 Hz to 1 MHz
 .include $ROOT/spice/lesvia_bias.sp
 .include $ROOT/spice/lesvia_ota.sp
 .include $ROOT/spice/lesvia_pseudores.sp
+.include $ROOT/spice/lesvia_settle.sp
 .include $ROOT/spice/lesvia_caps.sp
 .include $ROOT/spice/lesvia_channel.sp
 .include $ROOT/spice/lesvia_cload.sp

@@ -203,8 +203,12 @@ def plan_rows(devices):
     def expand(group):
         return [(device, w) for device in group for w in split(device)]
 
-    groups = [expand(sinks), expand(bias_stacks), expand(nmos), expand(lvt), expand(mirrored), fingers,
-              expand(stacks), expand(settle)]
+    # each pseudo-resistor in a row of its own, drawn and routed alike, with g in the channel between them
+    instances = defaultdict(list)
+    for device in stacks:
+        instances[device["name"].split("_")[0]].append(device)
+    groups = [expand(sinks), expand(bias_stacks), expand(nmos), expand(lvt), expand(mirrored), fingers]
+    groups += [expand(instances[name]) for name in sorted(instances)] + [expand(settle)]
     rows, centre = [], 0
     for group in groups:
         if group is fingers:
