@@ -254,7 +254,11 @@ def place_row(cell, row, y, x=0.0):
             tap(pmos, body)
         s, g, d, bottom = draw_finger(cell, x, y, w, device["l"], pmos)
         sd_stubs += [(s, source, bottom), (d, drain, bottom)]
-        gate_stubs.append((g, gate))
+        if device["name"] == "dummy":
+            # the dummy's gate is tied to its source in place, so no tail track runs beside xp and xn
+            rect(cell, MET1, s - STUB / 2, y - 0.56, g + STUB / 2, bottom + 0.3)
+        else:
+            gate_stubs.append((g, gate))
         x += length + GAP
         if index + 1 < len(row) and well_key(row[index + 1][0]) == well_key(device):
             continue
