@@ -317,7 +317,7 @@ def array_plan(caps):
 
 
 def draw_array(cell, places, x0, y0, links):
-    """Draws the array with its dummy ring; cell (0, 0) is the ring's corner at (x0, y0)."""
+    """Draws the array with its dummy ring from (x0, y0) and appends each net's run to the spines to links."""
     half = UNIT / 2
 
     def centre(column, row):
@@ -419,7 +419,6 @@ def draw_array(cell, places, x0, y0, links):
     for net, (layer, y) in buses.items():
         rect(cell, layer, min(reach[net]) - 0.5, y - 0.5, min(reach[net]) + 0.5, y + 0.5)
         links.append((net, layer, min(reach[net]) - 0.5, y, 1.0))
-    return x0 + total_columns * PITCH, ybottom - 4.0, ytop + 4.0
 
 
 def draw(spice_folder):
