@@ -2,8 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/lesvia.toml
+CORE_CONFIG := signoff/lesvia_core.toml
 
-.PHONY: signoff-tool deps run test pytest signoff rebuilt tables caps powerup noise-breakdown crossings clean
+.PHONY: signoff-tool deps layout run test pytest signoff rebuilt tables caps powerup noise-breakdown crossings clean
 
 # the project's sign-off tool must be on the PATH
 signoff-tool:
@@ -12,10 +13,14 @@ signoff-tool:
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+# the drawn core, into build/layout
+layout: deps
+	$(PYTHON) layout/lesvia_core.py
+
 # the whole channel at one corner, with its figures
 MAIN_BENCHES := channel ac noise power testmode loop
 
-run: deps signoff-tool
+run: deps signoff-tool layout
 	@mkdir -p build/run
 	@for bench in $(MAIN_BENCHES); do \
 		( $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) > build/run/$$bench.log 2>&1; echo $$? > build/run/$$bench.rc ) & \
@@ -35,8 +40,9 @@ rebuilt:
 	@mkdir -p build/rebuilt
 	$(PYTHON) scripts/gen_caps.py build/rebuilt/lesvia_caps.sp
 
-signoff: signoff-tool rebuilt
+signoff: signoff-tool rebuilt layout
 	@echo "signoff/pending:"; cat signoff/pending
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 tables: deps
@@ -56,7 +62,7 @@ powerup:
 # outside CI: per-device noise at tt and fs_hot
 noise-breakdown:
 	for corner in tt fs_hot; do \
-		$(SIGNOFF) sim $(CONFIG) noise_breakdown --corner $$corner >/dev/null || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) noise_breakdown --corner $$corner --schematic >/dev/null || exit 1; \
 		$(PYTHON) scripts/noise_breakdown.py $$corner || exit 1; \
 	done
 

@@ -1,4 +1,4 @@
-lesvia ac: differential gain of the whole channel from 1e-7 Hz to 1 MHz
+lesvia ac: differential gain of the whole channel from 1e-12 Hz to 1 MHz
 .include $ROOT/spice/lesvia_core.sp
 .include $ROOT/spice/lesvia_bias.sp
 .include $ROOT/spice/lesvia_ota.sp
@@ -76,7 +76,7 @@ echo "xp_offset_mv = $&xp_mv"
 echo "xn_offset_mv = $&xn_mv"
 echo "vo_offset_mv = $&vo_mv"
 
-ac dec 20 1e-7 1e6
+ac dec 20 1e-12 1e6
 wrdata ac.txt v(out)
 .endc
 .end

@@ -1,4 +1,16 @@
 lesvia block bias, on the schematic: branch currents and the headroom of every signal-path device, with the ota and the bias from their own files
+.include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_bias.sp
+.include $ROOT/spice/lesvia_ota.sp
+.include $ROOT/spice/lesvia_pseudores.sp
+.include $ROOT/spice/lesvia_settle.sp
+.include $ROOT/spice/lesvia_caps.sp
+.include $ROOT/spice/lesvia_channel.sp
+.include $ROOT/spice/lesvia_cload.sp
+.include $ROOT/spice/lesvia_sf.sp
+.include $ROOT/spice/lesvia_testsw.sp
+.include $ROOT/spice/lesvia_testctl.sp
+
 * the ota follows vref, which puts xp, xn and vo where the settled channel holds them
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,16 @@
 lesvia block pseudores: small-signal resistance of one pseudo-resistor at vref with its gates at vdd
+.include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_bias.sp
+.include $ROOT/spice/lesvia_ota.sp
+.include $ROOT/spice/lesvia_pseudores.sp
+.include $ROOT/spice/lesvia_settle.sp
+.include $ROOT/spice/lesvia_caps.sp
+.include $ROOT/spice/lesvia_channel.sp
+.include $ROOT/spice/lesvia_cload.sp
+.include $ROOT/spice/lesvia_sf.sp
+.include $ROOT/spice/lesvia_testsw.sp
+.include $ROOT/spice/lesvia_testctl.sp
+
 vdd vdd 0 {vdd}
 vref vref 0 0.7
 vb b 0 dc 0.7 ac 1

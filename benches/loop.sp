@@ -1,5 +1,15 @@
 lesvia loop: loop gain of the channel broken between the core's vo and vfb with Tian's double injection, in normal and settle mode
 .include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_bias.sp
+.include $ROOT/spice/lesvia_ota.sp
+.include $ROOT/spice/lesvia_pseudores.sp
+.include $ROOT/spice/lesvia_settle.sp
+.include $ROOT/spice/lesvia_caps.sp
+.include $ROOT/spice/lesvia_channel.sp
+.include $ROOT/spice/lesvia_cload.sp
+.include $ROOT/spice/lesvia_sf.sp
+.include $ROOT/spice/lesvia_testsw.sp
+.include $ROOT/spice/lesvia_testctl.sp
 
 vdd vdd 0 {vdd}
 vref vref 0 0.7

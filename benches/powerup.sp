@@ -1,6 +1,15 @@
 lesvia powerup: out after a 10 us supply ramp from zero and a settle pulse, every node starting at 0 V
 .include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_bias.sp
+.include $ROOT/spice/lesvia_ota.sp
+.include $ROOT/spice/lesvia_pseudores.sp
+.include $ROOT/spice/lesvia_settle.sp
+.include $ROOT/spice/lesvia_caps.sp
 .include $ROOT/spice/lesvia_channel.sp
+.include $ROOT/spice/lesvia_cload.sp
+.include $ROOT/spice/lesvia_sf.sp
+.include $ROOT/spice/lesvia_testsw.sp
+.include $ROOT/spice/lesvia_testctl.sp
 
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vref vref 0 dc 0.7 pwl(0 0 10u 0.7)
