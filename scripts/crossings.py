@@ -9,6 +9,7 @@ are left out there, since no crossing carries those names.
 
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -39,8 +40,42 @@ BENCHES = {
 }
 
 
+LOPSIDED_SCALE = 1.1
+
+
 class CrossingError(Exception):
     pass
+
+
+def lopsided_stack(pseudores_text, scale=LOPSIDED_SCALE):
+    """A copy of the stack subcircuit with every junction area and perimeter scaled."""
+    match = re.search(r"(?ms)^\.subckt lesvia_pseudores .*?^\.ends lesvia_pseudores$", pseudores_text)
+    if not match:
+        raise CrossingError("spice/lesvia_pseudores.sp has no lesvia_pseudores subcircuit")
+    body = match.group(0).replace("lesvia_pseudores", "lesvia_pseudores_lopsided")
+    scaled, count = re.subn(r"\b(ad|as|pd|ps)=([0-9.eE+-]+)",
+                            lambda m: f"{m.group(1)}={float(m.group(2)) * scale:.6g}", body)
+    if count == 0:
+        raise CrossingError("the stack subcircuit gives no junction areas to scale")
+    return scaled + "\n"
+
+
+def lopsided_copy(root, destination):
+    """A copy of the project whose xn stack has 10 % larger junctions, simulated on the schematic."""
+    if destination.exists():
+        shutil.rmtree(destination)
+    files = subprocess.run(["git", "ls-files"], cwd=root, capture_output=True, text=True, check=True).stdout.split()
+    for name in files:
+        target = destination / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(root / name, target)
+    pseudores = destination / "spice/lesvia_pseudores.sp"
+    pseudores.write_text(pseudores.read_text() + lopsided_stack(pseudores.read_text()))
+    core = destination / "spice/lesvia_core.sp"
+    text, count = re.subn(r"(?m)^(xprn .*) lesvia_pseudores$", r"\1 lesvia_pseudores_lopsided", core.read_text())
+    if count != 1:
+        raise CrossingError("spice/lesvia_core.sp has no xprn stack instance")
+    core.write_text(text)
 
 
 def split_blocks(text):
@@ -91,6 +126,8 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--benches", nargs="*", default=list(BENCHES))
     parser.add_argument("--samples", type=int, default=300, help="mismatch samples of the cmrr bench at tt")
+    parser.add_argument("--lopsided", nargs="*", default=["tt", "slow_cold", "fast_hot", "sf_cold", "fs_hot"],
+                        help="corners of the settle bench with the xn stack's junctions 10 % larger")
     parser.add_argument("--corners", nargs="*", default=[name for name, *_ in CROSSINGS])
     args = parser.parse_args(arguments)
 
@@ -114,6 +151,19 @@ def main(arguments=None):
                              f"cmrr tt, {args.samples} samples")
         failures += (not ran) + sum("missed" in line for line in lines)
         print("\n".join(lines), flush=True)
+    for corner in args.lopsided:
+        copy = (out / "lopsided").resolve()
+        if not copy.exists():
+            lopsided_copy(Path.cwd(), copy)
+        command = ["signoff", "sim", str(CONFIG), "settle", "--corner", corner, "--schematic",
+                   "--out", str(copy / "build/runs"), "-j", str(args.jobs)]
+        result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+        lines = [line for line in result.stdout.splitlines() if line.startswith(("settle", "row "))]
+        if result.returncode != 0 or not lines:
+            failures += 1
+            lines = [f"settle {corner}, xn stack junctions 10 % larger: did not run"]
+        failures += sum("missed" in line for line in lines)
+        print("\n".join(f"lopsided: {line}" for line in lines), flush=True)
     print(f"crossings: {failures} runs or rows missed")
     return 1 if failures else 0
 

@@ -64,3 +64,22 @@ def test_passives_oppose_the_transistors():
 def test_config_without_the_limits_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.crossing_config(CONFIG.replace("lesvia.limits", "other.limits"), LIMITS)
+
+
+STACK = '''* stack
+.subckt lesvia_pseudores a b g
+xm1a a g m1 m1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.2 pd=1.42 ps=2
+.ends lesvia_pseudores
+'''
+
+
+def test_lopsided_stack_scales_junctions_only():
+    text = crossings.lopsided_stack(STACK)
+    assert ".subckt lesvia_pseudores_lopsided a b g" in text
+    assert ".ends lesvia_pseudores_lopsided" in text
+    assert "w=0.42 l=0.5 ad=0.132 as=0.22 pd=1.562 ps=2.2" in text
+
+
+def test_lopsided_stack_without_subcircuit_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.lopsided_stack(STACK.replace("lesvia_pseudores", "other"))
