@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("signoff/lesvia.toml")
@@ -109,15 +110,16 @@ def crossing_config(config_text, limits_text):
     return head + own_head + "".join(top) + "".join(corners) + "".join(own_blocks) + "".join(rest)
 
 
-def run_sim(config, bench, corner, out, jobs, extra=(), label=None):
-    """Run one bench through signoff sim and keep its figure and row lines."""
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", str(jobs), *extra]
-    result = subprocess.run(command, capture_output=True, text=True)
+def run_sim(config, bench, corner, out, extra=(), label=None, cwd=None, cores=1):
+    """Run one bench at one corner through signoff sim and keep its figure and row lines."""
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", str(cores), *extra]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=cwd)
     lines = [line for line in result.stdout.splitlines() if line.startswith((bench, "row "))]
+    label = label or f"{bench} {corner}"
     if result.returncode != 0 or not any(line.startswith("row ") for line in lines):
         tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
-        return False, [f"{label or bench + ' ' + corner}: did not run: " + " | ".join(tail)]
-    return True, lines
+        return False, [f"{label}: did not run: " + " | ".join(tail)]
+    return True, [f"{label}: {line}" if line.startswith("row ") else line for line in lines]
 
 
 def main(arguments=None):
@@ -140,30 +142,23 @@ def main(arguments=None):
     config = out / "crossings.toml"
     config.write_text(crossing_config(CONFIG.read_text(), limits.read_text()))
 
+    runs = (out / "runs").resolve()
+    tasks = [(config, bench, corner, runs / f"{corner}_{bench}") for corner in args.corners for bench in args.benches]
+    if args.samples:
+        tasks.append((CONFIG, "cmrr", "tt", runs / "mismatch", ["--samples", str(args.samples)],
+                      f"cmrr tt, {args.samples} samples", None, args.jobs))
+    if args.lopsided:
+        copy = (out / "lopsided").resolve()
+        lopsided_copy(Path.cwd(), copy)
+        for corner in args.lopsided:
+            tasks.append((CONFIG, "settle", corner, runs / f"lopsided_{corner}", ["--schematic"],
+                          f"settle {corner}, xn stack junctions 10 % larger", copy))
+
     failures = 0
-    for corner in args.corners:
-        for bench in args.benches:
-            ran, lines = run_sim(config, bench, corner, out / "runs", args.jobs)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for ran, lines in pool.map(lambda task: run_sim(*task), tasks):
             failures += (not ran) + sum("missed" in line for line in lines)
             print("\n".join(lines), flush=True)
-    if args.samples:
-        ran, lines = run_sim(CONFIG, "cmrr", "tt", out / "mismatch", args.jobs, ["--samples", str(args.samples)],
-                             f"cmrr tt, {args.samples} samples")
-        failures += (not ran) + sum("missed" in line for line in lines)
-        print("\n".join(lines), flush=True)
-    for corner in args.lopsided:
-        copy = (out / "lopsided").resolve()
-        if not copy.exists():
-            lopsided_copy(Path.cwd(), copy)
-        command = ["signoff", "sim", str(CONFIG), "settle", "--corner", corner, "--schematic",
-                   "--out", str(copy / "build/runs"), "-j", str(args.jobs)]
-        result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
-        lines = [line for line in result.stdout.splitlines() if line.startswith(("settle", "row "))]
-        if result.returncode != 0 or not lines:
-            failures += 1
-            lines = [f"settle {corner}, xn stack junctions 10 % larger: did not run"]
-        failures += sum("missed" in line for line in lines)
-        print("\n".join(f"lopsided: {line}" for line in lines), flush=True)
     print(f"crossings: {failures} runs or rows missed")
     return 1 if failures else 0
 
