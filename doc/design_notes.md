@@ -97,3 +97,37 @@ After a 0.5 V common step down held for 1 s, a 20 ms pulse leaves xp and xn 1.63
 At release g swings to vdd and pushes the stacks' internal nodes and wells about 0.75 V above their ends (1.45 V at tt, in the bench ac operating point). The junctions are then reverse biased, and f_low falls to 1.2e-4 Hz at tt and fast_hot, against 0.010 Hz at fs_hot (bench ac). Whether the channel drifts over minutes toward the DC state found with settle low was not simulated; the settle bench covers 1 s after release.
 
 The input_step bench has no settle pulse, and still shows the OTA off at sf_cold (vo 0.15 V) and low at slow_cold (0.29 V) after its common step. It holds no row; the settle bench covers the same event with a pulse.
+
+## Layout of the core
+
+The core is drawn by `layout/lesvia_core.py`, which reads every device from the core's spice files and writes `build/layout/lesvia_core.gds` (459.8 x 216.5 um). The capacitor array holds 17 x 12 units at a 13.5 um pitch inside a ring of 62 dummy units, whose plates are both tied to vss, so LVS drops them as shorted devices. Cin_p and Cin_n alternate by column, mirrored about the centre column, which holds four Cin_p units, then Cf_p, Ctd, Ct and Cf_n, then four Cin_n units. Because 204 units fill the grid exactly, the centroids of Cin_p and Cin_n sit 0.16 of a row either side of the centre. Top plates are reached by 1 um met4 straps along the columns, and each strap leaves through the gap beside its column, xp downwards and xn upwards, so no xp or xn wire passes over another net's plate. Bottom plates go down through via2 beside each capm to met2 straps.
+
+The transistors stand in rows beside the array, which is centred on the input pair's row. Each row has its gate tracks below it, its source and drain tracks above it, and met3 spines between the array and the rows. The input pair is drawn ABBA with ten 15 um fingers a side and a dummy at each end, its gate tied to its source in place, in one well tied to tail. The fold sinks alternate stack by stack between the two sides. The two pseudo-resistors are in identical rows of their own, each pair in its own well, with g in the channel between them and the settle driver above. Every port is labelled on its met3 spine.
+
+## DRC on the first drawing
+
+KLayout reported capm.5 in 62 places and Magic reported capm.5-via3.4 in 124 places, because the via3 that ties each dummy's top plate to its bottom plate sat 0.125 um from the capm. Magic also reported LU.2 in 140 places and LU.3 in 79 places, because each well had a tap only at its end. The via3 now sits 0.3 um from the capm, and a tap as tall as its row starts every well and is repeated wherever the next finger would end more than 13 um from the last one. The second drawing was clean in both decks.
+
+## Top-plate metal in the extraction
+
+With met4 covering the whole capm, the extraction gave 917 fF between in_n and xn beside the 100 MIM units, which is met4-to-met3 overlap that the capm shields in silicon. Cutting met4 down to a 1 um strap over the via3 columns lowered it to 236 fF.
+
+## Symmetry of xp and xn in the drawing
+
+Three choices of the drawing were changed to keep the two sides alike (extracted core, benches ac and settle at slow_cold, and the extraction's coupling capacitances):
+
+| drawing | what was seen | change | after |
+|---|---|---|---|
+| both stacks in one row | xn and vfb tracks crossed the xp stack (4.2 fF to its nodes), out -6.46 mV after release at slow_cold against 0.08 mV on the schematic | each stack in its own row | -1.21 mV, f_high 4722 Hz |
+| transistor block below the array | the xn spine ran the array's height, vss-xp 113.5 fF against vss-xn 137.3 fF | rows beside the array, centred on the pair | 118.7 and 120.8 fF |
+| pair dummies' gates on a tail track beside xp | xp-tail 20.9 fF against xn-tail 14.1 fF | dummy gate tied to its source in place | 13.8 and 13.0 fF |
+
+An earlier drawing had its rows flush left with long global tracks, where xn and vo ran side by side through the stack row's channel and added to Cf. slow_cold then gave 39.29 dB and 4938 Hz extracted against 39.78 dB and 4833 Hz on the schematic, and rows flush against the spines gave 39.95 dB and 4547 Hz. The drawn core now gives 39.80 dB and 4723 Hz at slow_cold (bench ac, extracted).
+
+## Common-mode rejection of the drawn core
+
+With no mismatch, CMRR at tt is 77.9 dB on the extracted core against 110.9 dB on the schematic (a copy of the cmrr bench in a scratch configuration). Small asymmetries of the drawing set it, mainly the different bottom plates of Ct and Ctd and the spine neighbours, which leave about 3 fF between the two sides. It was 82.0 dB before the pair dummies were tied in place. The 30-sample run gives 76.2 dB worst at tt (signoff run of signoff/lesvia.toml), far above the 44 dB row.
+
+## Lower corner of the extracted core
+
+At tt the stacks' wells and inner nodes come out of the settle transient at about 1.1 V on the extracted core, against 1.44 V on the schematic, because the extraction adds each well's capacitance to the substrate, which the kit's MOS model leaves out. f_low falls from 1.2e-4 Hz to 8.7e-9 Hz, below the first point of a sweep from 1e-7 Hz, so the ac bench failed its check that the response at the first point lies 3 dB below the peak. The sweep now starts at 1e-12 Hz, and the check holds at every corner.
