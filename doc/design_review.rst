@@ -65,8 +65,8 @@ The channel plan was reviewed against the specification before design work began
    * - S1
      - Settled at sf_cold with the inputs at 0.2 V, a 0.5 V common step after test_short rises takes xp and xn near 1.17 V, above the point where the pair's sources reach vdd, so the OTA is off and the tester reads a false noise floor until the pseudo-resistor recovers the node, for hours when cold. Electrodes connected in use do the same.
      - serious
-     - A fast-settle switch across each Cf, usable with the inputs connected or shorted, with its off leakage budgeted against 2.5e12 ohm at 70 C, and a DC input step bench at the cold corners. Not built yet.
-     - input_step bench, outside CI: at sf_cold xp reaches 1.10 V, the tail node 1.61 V of a 1.62 V supply and vo 0.18 V, still there 100 ms later; at tt the OTA keeps working. signoff/pending (fast_settle)
+     - A switch across Cf was planned first and dropped, because any device on xp or xn conducts more than the pseudo-resistor (C1). The settle pin makes both pseudo-resistors conduct (F1).
+     - settle bench and its rows at every corner; input_step bench outside CI still shows the event without a pulse (vo 0.15 V at sf_cold)
    * - S2
      - If the input shorts never close, the noise bench still passes because it ties the inputs to vref itself, and the tester with open pins reads the OTA noise 16 times low.
      - serious
@@ -75,5 +75,50 @@ The channel plan was reviewed against the specification before design work began
    * - S3
      - No configuration of kind analog holds the drawn core to DRC, LVS and an extracted f_high, so a core with an LVS mismatch or an extracted f_high under 2 kHz would pass the models table.
      - serious
-     - A configuration of kind analog for lesvia_core, with f_high at slow_cold on the extracted core inside the channel with its 1 pF load, comes with the layout.
-     - signoff/pending (core_layout, core_analog_config)
+     - signoff/lesvia_core.toml, of kind analog, with DRC in both decks, LVS, extraction and f_high at slow_cold on the extracted core inside the channel with its 1 pF load.
+     - signoff run of signoff/lesvia_core.toml (4723 Hz); planted fault layout_centre_order (LVS)
+   * - F1
+     - A 300 mV differential electrode step leaves out at a rail for over 5 s at tt and fs_hot, because xp settles with R (Cin + Cf), and a 0.5 V common step turns the OTA off at sf_cold. Every row passed, because every bench started from the operating point.
+     - blocker
+     - A settle pin. Both stacks' gates go to a line g that lesvia_settle holds at vdd, and at a replica level g_on (about 10 nA) while settle is high, for a pulse of 20 ms.
+     - settle bench and its rows (recovery at 10 ms and 1 s, release step, xp offset) at every corner; settle-mode phase margin row (loop bench); planted fault settle_polarity (f_low)
+   * - F2
+     - The kit's junctions carry no noise in ngspice, so the noise row left out the pseudo-resistors, which conduct through their junctions.
+     - serious
+     - The noise bench adds 4kT Re(Y) of each stack through the transimpedance from xp and xn to out, from .ac runs in the same deck, and prints the figure with and without it. The row is judged on the sum.
+     - noise bench at every corner; tests/test_lesvia_measure.py on an RC ladder with a known answer
+   * - F3
+     - The loop bench wrote out the core's children, and the block benches read device operating points inside the core, so the loop would never be measured on the extracted core and the probes would fail on renumbered devices.
+     - serious
+     - The core's ports split vo and vfb, the loop bench probes between them with the core as a block, block_bias instantiates the OTA and the bias from their own files on the schematic, input_step reads only labelled nets, and the noise breakdown runs with --schematic.
+     - loop bench on the extracted core at every corner; block_bias (headroom row)
+   * - C1
+     - A T switch from xp to vref adds a junction to a floating node. At fs_hot it conducts an eighth as much as the whole pseudo-resistor, leaks more than the pseudo-resistor returns with its body on a rail, and sets f_low near 1.5 Hz with its body on its middle node.
+     - blocker
+     - No device is added to xp or xn. Settle acts through the stacks' own gates on g.
+     - settle bench; ac bench (f_low) and pseudores_r row at every corner
+   * - C2
+     - A flat drawn core has no xp or xn to attach the noise injector or the offset prints to, so a noise figure could silently lose the stacks' noise.
+     - serious
+     - xp and xn are ports of the core, labelled in the layout. Benches on the drawn core read only labelled nets, and the noise bench fails when xp or xn cannot be reached.
+     - LVS (14 ports); noise and ac benches on the extracted core
+   * - C3
+     - Each stack pair's n-well holds about 9 fF to the substrate. After a 0.5 V common step the wells keep charge that drains into xp and xn after release, and a reset across the stack's ends would not reach them.
+     - serious
+     - Settle turns on every channel of both stacks, so the internal nodes and wells are reset with them. The common step runs in both directions, held 1 s, at every corner.
+     - settle bench at every corner
+   * - C4
+     - With their gates low, narrow pfet_01v8 stacks conduct too weakly with the source at vref (200 Mohm at tt, 2.4 Gohm at sf_cold), so no pulse of 20 ms settles xp.
+     - blocker
+     - Stacks in pfet_01v8_lvt at l=0.5 with the same junction areas, and g_on from a replica with about 10 nA, the same for both stacks. R_on is 2.0e7 to 6.4e7 ohm over the corners.
+     - settle bench; settle-mode phase margin row (21.0 deg worst, fs_hot)
+   * - C5
+     - At release each gate pumps its channel and accumulation charge into the wells, which drains into xp and xn over seconds. The two sides cancel only as well as the stacks match, and the kit's mismatch varies neither junction nor gate area.
+     - serious
+     - Gate length 0.5 um, stacks drawn alike side by side, recovery judged at 10 ms and at 1 s, and the settle bench recorded once with the xn stack's junction areas 10 % larger.
+     - settle rows at every corner; make crossings (lopsided case), in the design notes
+   * - C6
+     - The stacks' internal nodes carry well and gate capacitance, so Re(Y) at 10 Hz is several times the DC conductance, and a 4kT G injector undercounts the stacks' noise.
+     - minor
+     - The noise bench takes Y(f) of each stack from an .ac run at the same bias.
+     - noise bench; RC ladder test of the integration
