@@ -12,6 +12,8 @@ MIN_ROWS = 4
 MIN_SWEEP_POINTS = 10
 MIN_BAND_POINTS = 5
 MIN_SAMPLES_PER_PERIOD = 8
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
 
 
 class MeasureError(Exception):
@@ -234,22 +236,81 @@ def integrate_psd(frequency, psd, f_start, f_stop):
     return total
 
 
-def input_noise_uvrms(path, midband_gain, band):
+def output_noise_power(path, band):
+    """Output noise power (V^2) of a .noise table over the band."""
     table = read_table(path)
     if table.scale_name != "frequency":
         raise MeasureError(f"{path}: scale is {table.scale_name}, a .noise table was expected")
     density = table.real("onoise_spectrum")
-    power = integrate_psd(table.scale, density ** 2, band[0], band[1])
-    return math.sqrt(power) / midband_gain * 1e6
+    return integrate_psd(table.scale, density ** 2, band[0], band[1])
 
 
-def measure_noise(noise_path, ac_path, short_path=None, tolerance_pct=15.0, band=(1.0, 1000.0), output="v(out)"):
+def stack_noise_power(path, band):
+    """Output noise power (V^2) that one passive stack delivers over the band.
+
+    The table holds y, the stack's admittance from the node it faces with its
+    other end at AC ground (the current into the stack for 1 V), z, the
+    transimpedance from that node to the output, and temperature in Celsius.
+    The stack delivers a noise current of 4kT Re(y) into the node, so its
+    output noise density is 4kT Re(y) |z|^2.
+    """
+    table = read_table(path)
+    if table.scale_name != "frequency":
+        raise MeasureError(f"{path}: scale is {table.scale_name}, an .ac table was expected")
+    admittance = table.complex("y")
+    transimpedance = table.complex("z")
+    temperature = table.real("temperature")
+
+    if np.ptp(temperature) > 1e-6:
+        raise MeasureError(f"{path}: temperature changes along the table")
+    kelvin = float(temperature[0]) + ZERO_CELSIUS
+    if not 150.0 <= kelvin <= 500.0:
+        raise MeasureError(f"{path}: temperature {temperature[0]:g} C is out of range")
+    negative = np.nonzero(admittance.real < 0)[0]
+    if len(negative):
+        raise MeasureError(
+            f"{path}: Re(y) is negative at {table.scale[negative[0]]:g} Hz, "
+            "so y is not the current into the stack")
+    if not np.any(transimpedance != 0):
+        raise MeasureError(f"{path}: z is zero, so the injected current does not reach the output")
+
+    density = 4.0 * BOLTZMANN * kelvin * admittance.real * np.abs(transimpedance) ** 2
+    return integrate_psd(table.scale, density, band[0], band[1])
+
+
+def input_noise(noise_path, stack_paths, midband_gain, band):
+    """Input-referred figures in uVrms of one mode, with and without the stacks."""
+    circuit = output_noise_power(noise_path, band)
+    stacks = sum(stack_noise_power(path, band) for path in stack_paths)
+    total = circuit + stacks
+    if total <= 0:
+        raise MeasureError(f"{noise_path}: the output noise is zero")
+    scale = 1e6 / midband_gain
+    return {
+        "vn_in_uvrms": math.sqrt(total) * scale,
+        "vn_in_no_stacks_uvrms": math.sqrt(circuit) * scale,
+        "vn_stacks_uvrms": math.sqrt(stacks) * scale,
+        "stacks_share_pct": stacks / total * 100.0,
+    }
+
+
+def measure_noise(noise_path, ac_path, short_path=None, tolerance_pct=15.0, band=(1.0, 1000.0), output="v(out)",
+                  stacks=(), short_stacks=()):
     """Input-referred noise in uVrms: output noise over the band divided by the peak |H| of the .ac table.
 
-    With short_path, the same figure from the input-short run, and the
-    difference of the two in percent of the normal one, which must not exceed
-    tolerance_pct.
+    stacks lists one table a pseudo-resistor (see stack_noise_power), whose
+    noise is added to the .noise result; vn_in_uvrms holds the sum and
+    vn_in_no_stacks_uvrms the .noise result alone. With short_path, the same
+    sum from the input-short run with its own stack tables, and the
+    difference of the two sums in percent of the normal one, which must not
+    exceed tolerance_pct.
     """
+    stacks, short_stacks = list(stacks), list(short_stacks)
+    if short_path is not None and len(short_stacks) != len(stacks):
+        raise MeasureError(
+            f"{len(stacks)} stack tables for the normal run and {len(short_stacks)} for the input-short run")
+    if short_path is None and short_stacks:
+        raise MeasureError("stack tables for an input-short run, but no input-short spectrum")
     table = read_table(ac_path)
     if table.scale_name != "frequency":
         raise MeasureError(f"{ac_path}: scale is {table.scale_name}, an .ac table was expected")
@@ -257,9 +318,11 @@ def measure_noise(noise_path, ac_path, short_path=None, tolerance_pct=15.0, band
     if midband_gain <= 0:
         raise MeasureError(f"{ac_path}: the gain is zero")
 
-    figures = {"vn_in_uvrms": input_noise_uvrms(noise_path, midband_gain, band)}
+    figures = input_noise(noise_path, stacks, midband_gain, band)
+    if not stacks:
+        figures = {"vn_in_uvrms": figures["vn_in_uvrms"]}
     if short_path is not None:
-        short = input_noise_uvrms(short_path, midband_gain, band)
+        short = input_noise(short_path, short_stacks, midband_gain, band)["vn_in_uvrms"]
         agreement = (short - figures["vn_in_uvrms"]) / figures["vn_in_uvrms"] * 100.0
         if abs(agreement) > tolerance_pct:
             raise MeasureError(
@@ -505,13 +568,19 @@ def parse_arguments(arguments):
     ac.add_argument("--output", default="v(out)")
     ac.add_argument("--reference", help="complex input column to divide by (default: 1 V input)")
 
-    noise = kinds.add_parser("noise", help="vn_in_uvrms, with --short also vn_in_short_uvrms, short_agreement_pct")
+    noise = kinds.add_parser(
+        "noise", help="vn_in_uvrms; with --stack also vn_in_no_stacks_uvrms, vn_stacks_uvrms, stacks_share_pct; "
+        "with --short also vn_in_short_uvrms, short_agreement_pct")
     noise.add_argument("noise_file")
     noise.add_argument("ac_file")
     noise.add_argument("--short", metavar="FILE", help="spectrum of the input-short run")
     noise.add_argument("--tolerance", type=float, default=15.0, metavar="PCT")
     noise.add_argument("--band", type=float, nargs=2, default=(1.0, 1000.0), metavar=("F1", "F2"))
     noise.add_argument("--output", default="v(out)")
+    noise.add_argument("--stack", action="append", default=[], metavar="FILE",
+                       help="y, z and temperature of one pseudo-resistor in the normal run (repeat)")
+    noise.add_argument("--short-stack", action="append", default=[], metavar="FILE",
+                       help="the same for the input-short run (repeat)")
 
     loop = kinds.add_parser("loop", help="loop_gain_db, phase_margin_deg, unity_gain_hz")
     loop.add_argument("voltage_file", help="run with Vi ac 1, Ii ac 0")
@@ -550,7 +619,7 @@ def run(arguments):
         figures = measure_ac(options.file, options.output, options.reference)
     elif options.kind == "noise":
         figures = measure_noise(options.noise_file, options.ac_file, options.short, options.tolerance,
-                                tuple(options.band), options.output)
+                                tuple(options.band), options.output, options.stack, options.short_stack)
     elif options.kind == "loop":
         figures = measure_loop(options.voltage_file, options.current_file, options.node, options.source, options.at)
     elif options.kind == "power":

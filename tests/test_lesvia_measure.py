@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "lesvia_measure.py"
 LOOP_DECK = ROOT / "tests" / "cases" / "tian_known_loop.sp"
+LADDER_DECK = ROOT / "tests" / "cases" / "stack_noise_ladder.sp"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import lesvia_measure as measure  # noqa: E402
@@ -268,6 +269,129 @@ def test_noise_fails_on_missing_spectrum(tmp_path, ac_file):
     path = write_table(tmp_path / "noise.txt", "frequency", frequency, {"inoise_spectrum": np.ones_like(frequency)})
     with pytest.raises(MeasureError, match="onoise_spectrum is missing"):
         measure.measure_noise(path, ac_file)
+
+
+# stacks' noise
+
+def ladder(frequency, p):
+    """Admittance of the ladder from x, and the transimpedance at x with c_node across it."""
+    s = 2j * math.pi * np.asarray(frequency)
+    admittance = 1 / (p["r_near"] + p["r_far"] / (1 + s * p["r_far"] * p["c_middle"]))
+    return admittance, 1 / (admittance + s * p["c_node"])
+
+
+def ladder_noise_power(p, f_start, f_stop):
+    """4kT times the integral of Re(Z) at x, from the partial fractions of Z over its two real poles."""
+    numerator = (p["r_near"] + p["r_far"], p["r_near"] * p["r_far"] * p["c_middle"])
+    a = p["c_node"] * p["r_near"] * p["r_far"] * p["c_middle"]
+    b = p["c_node"] * (p["r_near"] + p["r_far"]) + p["r_far"] * p["c_middle"]
+    root = math.sqrt(b * b - 4 * a)
+    poles = ((b - root) / (2 * a), (b + root) / (2 * a))
+    total = 0.0
+    for pole, other in (poles, poles[::-1]):
+        residue = (numerator[0] - numerator[1] * pole) / (a * (other - pole))
+        total += residue / (2 * math.pi) * (math.atan(2 * math.pi * f_stop / pole)
+                                            - math.atan(2 * math.pi * f_start / pole))
+    return 4 * 1.380649e-23 * (p["temperature"] + 273.15) * total
+
+
+def write_stack(path, frequency, admittance, transimpedance, temperature=70.0):
+    return write_table(path, "frequency", frequency, {
+        "z": transimpedance, "y": admittance, "temperature": np.full(len(frequency), float(temperature))})
+
+
+@pytest.fixture
+def stack_file(tmp_path):
+    frequency = sweep(1.0, 1e3, 20)
+    admittance, transimpedance = ladder(frequency, deck_parameters(LADDER_DECK))
+    return write_stack(tmp_path / "stack.txt", frequency, admittance, transimpedance)
+
+
+def test_stack_noise_of_a_known_ladder(stack_file):
+    expected = ladder_noise_power(deck_parameters(LADDER_DECK), 1.0, 1000.0)
+    assert measure.stack_noise_power(stack_file, (1.0, 1000.0)) == pytest.approx(expected, rel=2e-3)
+
+
+def test_stack_noise_matches_ngspice_resistor_noise(tmp_path):
+    run_ngspice(LADDER_DECK, tmp_path)
+    band = (1.0, 1000.0)
+    reference = measure.output_noise_power(tmp_path / "noise.txt", band)
+    assert measure.stack_noise_power(tmp_path / "stack.txt", band) == pytest.approx(reference, rel=2e-3)
+    assert reference == pytest.approx(ladder_noise_power(deck_parameters(LADDER_DECK), *band), rel=2e-3)
+
+
+def test_noise_adds_the_stacks(tmp_path, ac_file, stack_file):
+    frequency = sweep(1.0, 1e3, 10)
+    circuit_power = 3 * ladder_noise_power(deck_parameters(LADDER_DECK), 1.0, 1000.0)
+    normal = write_spectrum(tmp_path / "noise.txt", frequency, np.full(len(frequency), math.sqrt(circuit_power / 999)))
+    result = run_script("noise", normal, ac_file, "--stack", stack_file, "--stack", stack_file)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    gain = np.max(np.abs(band_pass(sweep())))
+    assert figures["vn_in_no_stacks_uvrms"] == pytest.approx(math.sqrt(circuit_power) / gain * 1e6, rel=1e-5)
+    assert figures["vn_in_uvrms"] == pytest.approx(math.sqrt(5 / 3) * figures["vn_in_no_stacks_uvrms"], rel=3e-3)
+    assert figures["stacks_share_pct"] == pytest.approx(40.0, abs=0.2)
+
+
+def test_noise_short_run_needs_its_own_stacks(tmp_path, ac_file, stack_file):
+    frequency = sweep(1.0, 1e3, 10)
+    normal = write_spectrum(tmp_path / "noise.txt", frequency, 1e-5 * np.ones_like(frequency))
+    with pytest.raises(MeasureError, match="input-short run"):
+        measure.measure_noise(normal, ac_file, normal, stacks=[stack_file])
+    figures = measure.measure_noise(normal, ac_file, normal, stacks=[stack_file], short_stacks=[stack_file])
+    assert figures["short_agreement_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stack_noise_fails_on_the_wrong_sign(tmp_path):
+    frequency = sweep(1.0, 1e3, 20)
+    admittance, transimpedance = ladder(frequency, deck_parameters(LADDER_DECK))
+    path = write_stack(tmp_path / "stack.txt", frequency, -admittance, transimpedance)
+    with pytest.raises(MeasureError, match="Re\\(y\\) is negative"):
+        measure.stack_noise_power(path, (1.0, 1000.0))
+
+
+@pytest.mark.parametrize("change, message", [
+    ("zero z", "z is zero"),
+    ("real y", "complex .ac vector"),
+    ("no temperature", "temperature is missing"),
+    ("kelvin", "out of range"),
+    ("drifting temperature", "changes along"),
+    ("narrow", "does not cover"),
+])
+def test_stack_noise_rejects_bad_tables(tmp_path, change, message):
+    frequency = sweep(2.0 if change == "narrow" else 1.0, 1e3, 20)
+    admittance, transimpedance = ladder(frequency, deck_parameters(LADDER_DECK))
+    columns = {"z": transimpedance, "y": admittance, "temperature": np.full(len(frequency), 70.0)}
+    if change == "zero z":
+        columns["z"] = np.zeros(len(frequency), dtype=complex)
+    elif change == "real y":
+        columns["y"] = admittance.real
+    elif change == "no temperature":
+        del columns["temperature"]
+    elif change == "kelvin":
+        columns["temperature"] = np.full(len(frequency), 343.15)
+    elif change == "drifting temperature":
+        columns["temperature"] = np.linspace(70.0, 71.0, len(frequency))
+    path = write_table(tmp_path / "stack.txt", "frequency", frequency, columns)
+    with pytest.raises(MeasureError, match=message):
+        measure.stack_noise_power(path, (1.0, 1000.0))
+
+
+def test_noise_command_fails_on_a_missing_or_garbled_stack(tmp_path, ac_file, stack_file):
+    frequency = sweep(1.0, 1e3, 10)
+    normal = write_spectrum(tmp_path / "noise.txt", frequency, 1e-5 * np.ones_like(frequency))
+    result = run_script("noise", normal, ac_file, "--stack", stack_file, "--stack", tmp_path / "absent.txt")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "file not found" in result.stderr
+
+    garbled = tmp_path / "garbled.txt"
+    lines = stack_file.read_text().splitlines()
+    garbled.write_text("\n".join(lines[:5] + [lines[5].replace("e-", "e+-", 1)] + lines[6:]) + "\n")
+    result = run_script("noise", normal, ac_file, "--stack", garbled)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not numeric" in result.stderr
 
 
 # loop
