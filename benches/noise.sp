@@ -1,4 +1,4 @@
-lesvia noise: output noise over 1 Hz to 1 kHz in normal mode, then with the input pins open in test_short mode
+lesvia noise: input-referred noise over 1 Hz to 1 kHz with the pseudo-resistors' own noise added, normal mode and test_short mode with the input pins open; runs on the schematic core until the extracted core replaces it
 .include $ROOT/spice/lesvia_core.sp
 .include $ROOT/spice/lesvia_channel.sp
 
@@ -24,6 +24,20 @@ rse sep settle 10k
 rtin vref test_in 10k
 xdut vdd 0 in_p in_n vref ibias out test_short test_inject test_in settle lesvia_channel
 cconv out 0 1p
+
+* transimpedance probes on the floating nodes, reached as channel nets on the core's ports
+ixp 0 xdut.xp dc 0 ac 0
+ixn 0 xdut.xn dc 0 ac 0
+
+* a copy of each stack for its admittance, biased from the operating point below
+vyp_near yp_near 0 dc 0.7 ac 0
+vyp_far yp_far 0 dc 0.7
+vyp_gate yp_gate 0 dc {vdd}
+xcopy_p yp_near yp_far yp_gate lesvia_pseudores
+vyn_near yn_near 0 dc 0.7 ac 0
+vyn_far yn_far 0 dc 0.7
+vyn_gate yn_gate 0 dc {vdd}
+xcopy_n yn_near yn_far yn_gate lesvia_pseudores
 
 .control
 set num_threads=1
@@ -60,6 +74,29 @@ if v(xdut.settle_buffered) > 0.1*v(vdd)
   quit 1
 end
 
+* stack copies at the levels of their ends
+* a probe on a node that the channel does not have would float at 0 V, so this check also
+* fails when xp or xn cannot be reached
+if abs(v(xdut.xp) - v(vref)) > 0.05
+  echo "error: xp is not reached or not near vref"
+  quit 1
+end
+if abs(v(xdut.xn) - v(vref)) > 0.05
+  echo "error: xn is not reached or not near vref"
+  quit 1
+end
+let level = v(xdut.xp)
+alter vyp_near dc = $&level
+let level = v(vref)
+alter vyp_far dc = $&level
+let level = v(xdut.xn)
+alter vyn_near dc = $&level
+let level = v(xdut.vo)
+alter vyn_far dc = $&level
+let level = v(xdut.xcore.g)
+alter vyp_gate dc = $&level
+alter vyn_gate dc = $&level
+
 ac dec 20 0.1 1e5
 wrdata noise_gain.txt v(out)
 
@@ -67,17 +104,76 @@ noise v(out) vsp dec 20 1 1000
 setplot previous
 wrdata noise_normal.txt onoise_spectrum
 
+* stacks in normal mode: z from a unit current into each node, y of the driven copy
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @ixp[acmag] = 1
+alter @vyp_near[acmag] = 1
+ac dec 20 1 1000
+let z = v(out)
+let y = -i(vyp_near)
+let temperature = 0*real(z) + $temp
+wrdata noise_stack_p.txt z y temperature
+alter @ixp[acmag] = 0
+alter @vyp_near[acmag] = 0
+alter @ixn[acmag] = 1
+alter @vyn_near[acmag] = 1
+ac dec 20 1 1000
+let z = v(out)
+let y = -i(vyn_near)
+let temperature = 0*real(z) + $temp
+wrdata noise_stack_n.txt z y temperature
+alter @ixn[acmag] = 0
+alter @vyn_near[acmag] = 0
+alter @vsp[acmag] = 0.5
+alter @vsn[acmag] = 0.5
+
 * tester mode: test_short high, input pins open
 alter vts dc=$vdd_level
 alter rsp resistance=1e15
 alter rsn resistance=1e15
-noise v(out) vsp dec 20 1 1000
-setplot previous
-wrdata noise_short.txt onoise_spectrum
 op
 if v(xdut.short) < 0.9*v(vdd)
   echo "error: test_short did not reach the switches"
   quit 1
 end
+if abs(v(xdut.xp) - v(vref)) > 0.05
+  echo "error: xp is not near vref in test_short mode"
+  quit 1
+end
+if abs(v(xdut.xn) - v(vref)) > 0.05
+  echo "error: xn is not near vref in test_short mode"
+  quit 1
+end
+let level = v(xdut.xp)
+alter vyp_near dc = $&level
+let level = v(xdut.xn)
+alter vyn_near dc = $&level
+let level = v(xdut.vo)
+alter vyn_far dc = $&level
+
+noise v(out) vsp dec 20 1 1000
+setplot previous
+wrdata noise_short.txt onoise_spectrum
+
+* stacks in test_short mode
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @ixp[acmag] = 1
+alter @vyp_near[acmag] = 1
+ac dec 20 1 1000
+let z = v(out)
+let y = -i(vyp_near)
+let temperature = 0*real(z) + $temp
+wrdata noise_short_stack_p.txt z y temperature
+alter @ixp[acmag] = 0
+alter @vyp_near[acmag] = 0
+alter @ixn[acmag] = 1
+alter @vyn_near[acmag] = 1
+ac dec 20 1 1000
+let z = v(out)
+let y = -i(vyn_near)
+let temperature = 0*real(z) + $temp
+wrdata noise_short_stack_n.txt z y temperature
 .endc
 .end
