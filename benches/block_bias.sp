@@ -54,7 +54,7 @@ end
 * branch currents in uA
 let supply = -1e6*i(vdd)
 let tail = 16e6*@m.xdut.xcore.xota.xmt1.msky130_fd_pr__pfet_01v8[id]
-let sink = 9e6*@m.xdut.xcore.xota.xmsa1_1.msky130_fd_pr__nfet_01v8[id]
+let sink = 18e6*@m.xdut.xcore.xota.xmsa1_1.msky130_fd_pr__nfet_01v8[id]
 let branch = 1e6*@m.xdut.xcore.xota.xmca.msky130_fd_pr__nfet_01v8[id]
 let follower = 2e6*@m.xdut.xsf.xmsrc1.msky130_fd_pr__pfet_01v8[id]
 echo "i_supply_ua = $&supply"
