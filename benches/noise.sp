@@ -1,6 +1,8 @@
 lesvia noise: input-referred noise over 1 Hz to 1 kHz with the pseudo-resistors' own noise added, normal mode and test_short mode with the input pins open; runs on the schematic core until the extracted core replaces it
 .include $ROOT/spice/lesvia_core.sp
 .include $ROOT/spice/lesvia_channel.sp
+* the stack copies below use the schematic stack, also once the core is extracted
+.include $ROOT/spice/lesvia_pseudores.sp
 
 vdd vdd 0 {vdd}
 vref vref 0 0.7
