@@ -23,7 +23,7 @@ MAIN_BENCHES := channel ac noise power testmode loop
 run: deps signoff-tool layout
 	@mkdir -p build/run
 	@for bench in $(MAIN_BENCHES); do \
-		( $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) > build/run/$$bench.log 2>&1; echo $$? > build/run/$$bench.rc ) & \
+		( $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out build/run/$$bench > build/run/$$bench.log 2>&1; echo $$? > build/run/$$bench.rc ) & \
 	done; wait
 	@status=0; for bench in $(MAIN_BENCHES); do \
 		head -n 1 build/run/$$bench.log; \

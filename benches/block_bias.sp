@@ -37,7 +37,7 @@ end
 * branch currents in uA
 let supply = -1e6*i(vdd)
 let tail = 16e6*@m.xota.xmt1.msky130_fd_pr__pfet_01v8[id]
-let sink = 18e6*@m.xota.xmsa1_1.msky130_fd_pr__nfet_01v8[id]
+let sink = 9e6*@m.xota.xmsa1_1.msky130_fd_pr__nfet_01v8[id]
 let branch = 1e6*@m.xota.xmca.msky130_fd_pr__nfet_01v8[id]
 let follower = 2e6*@m.xsf.xmsrc1.msky130_fd_pr__pfet_01v8[id]
 echo "i_supply_ua = $&supply"

@@ -6,7 +6,7 @@
 xmpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos reference stack for vbn
-* the four-device stack that the fold sinks repeat, two in series and 18 of those a side
+* the same four-device stack that each fold sink repeats nine times
 xmpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 vbn vbn n1 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
 xmn2 n1 vbn n2 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
@@ -23,7 +23,7 @@ xmnc3 c2 vbnc c3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 xmnc4 c3 vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * pmos cascode bias
-* one fold sink unit (two reference stacks in series) draws about 125 nA through a weak lvt diode, so vbpc sits below vdd
+* a sink stack of double length draws about 125 nA through a weak lvt diode, so vbpc sits below vdd
 * by the cascode vsg plus the load vdsat
 xmnpc1 vbpc vbn p1 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08
 xmnpc2 p1 vbn p2 vss sky130_fd_pr__nfet_01v8 w=1.25 l=11 ad=0.362 as=0.362 pd=3.08 ps=3.08

@@ -60,7 +60,34 @@ The plan held the sinks' gm to a fifth of the pair's. At 2.25 uA that needs a Vd
 
 ## Noise the model does not show
 
-The kit's BSIM4 junctions carry no shot noise, so `.noise` leaves out most of the pseudo-resistor noise at the hot corners, where the junctions carry the current. By hand, 4kT/R for two 5e12 ohm pseudo-resistors referred through Cin adds about 0.7 uVrms at fs_hot, which takes 3.03 to about 3.1 uVrms.
+The kit's BSIM4 junctions carry no shot noise, so `.noise` leaves out most of the pseudo-resistor noise at the hot corners, where the junctions carry the current. By hand, 4kT/R for two 5e12 ohm pseudo-resistors referred through Cin gave about 0.7 uVrms at fs_hot. The noise bench now adds it: a copy of each stack, at the operating point's end and gate levels, gives its admittance Y(f) from an .ac run, a current probe on xp and on xn gives the transimpedance Z(f) to out, and `scripts/lesvia_measure.py` integrates 4kT Re(Y) |Z|^2 from 1 Hz to 1 kHz and adds it to the .noise result. The stacks' internal nodes carry well and gate capacitance, so Re(Y) above a few hertz is several times the DC conductance; taking Y(f) rather than 4kT/R counts that.
+
+The copies share no node with the channel, so at the cold corners their inner nodes came out of the settling transient away from equilibrium, where Re(Y) read negative and the measurement refused the table. Weak ties that let go 20 ms before the end of the transient hold the copies' inner nodes at their far end, and the bench checks that every inner node lies between the copy's two ends. That check first required each inner node to be within 1 mV of the far end, which failed at fs_hot in the input-short pass, where the ends still sit at the levels of the first pass's operating point and differ by more than 1 mV; it now allows the span of the ends plus 1 mV.
+
+With the first-cut fold sinks the stacks add 0.07 uVrms at tt and 0.40 to 0.44 uVrms at fs_hot and fast_hot, where the sum is 3.08 uVrms against 3.05 uVrms from .noise alone (bench noise, extracted core of the first drawing, signoff sim at tt, fast_hot and fs_hot).
+
+## Noise stretch row
+
+The stretch row asks for 3 uVrms at every corner with the stacks counted, within the 12 uW row. With the first-cut fold sinks it was missed at fast_hot and fs_hot (3.08 uVrms, above). After the input pair, the fold sinks' flicker noise (1.9 uVrms at tt, make noise-breakdown) is the largest term.
+
+Attempt 1: each fold sink became two reference stacks in series, 18 of those a side instead of nine single stacks. The current per square, gm/ID, Vdsat and the sinks' gm stayed as they were, and the gate area grew fourfold (to about 2000 um2 a side), so the sinks' flicker noise power fell fourfold. Two stacks in series carry 2 % under half the reference's current, so each output branch ran at 0.20 uA instead of 0.24 uA (bench block_bias, tt).
+
+| corner | noise with the stacks (uVrms) | of which the stacks | gain (dB) | f_high (Hz) |
+|---|---|---|---|---|
+| tt | 2.54 | 0.07 | 39.76 | 4587 |
+| slow_cold | 2.51 | 0.10 | 39.81 | 4694 |
+| fast_hot | 2.64 | 0.44 | 39.76 | 4339 |
+| sf_cold | 2.52 | 0.11 | 39.81 | 4683 |
+| fs_hot | 2.62 | 0.40 | 39.74 | 4328 |
+
+These come from benches noise and ac of a `signoff run` of signoff/lesvia.toml on the redrawn core, stopped before its other benches had run at every corner. The stretch row was met at every corner, and so were the rows that had run: power 10.14 uW, OTA gain 81.2 dB and headroom 92 mV at tt (benches power, block_ota, block_bias), and the drawn core passed signoff/lesvia_core.toml (f_high 4694 Hz extracted at slow_cold). It was not kept, for three reasons:
+
+- the core grew from 459.8 x 216.5 um to 472.6 x 369.2 um, 75 % more area for a row that gates nothing;
+- the settle-mode phase margin at fs_hot fell from 21.0 to 20.3 degrees (bench loop, signoff sim), 0.3 degrees above its row; the redrawn core carried 2.1 pF more wiring (5556 fF against 3467 fF in the extraction) and the output branches ran at less current, and which of the two moved the margin was not separated;
+- the benches ran several times slower (noise at tt 797 s against 219 s for the first cut, block_ota 783 s against under 30 s, signoff sim runs that shared the machine with others), so the 30-sample CMRR run alone took over 20 minutes, the whole configuration was still running after 45 minutes with the loop, block and settle benches left, and the 300-sample mismatch run outside CI would have taken hours.
+
+The OTA and bias of attempt 1 stay in the project's history (the commit that puts the fold sinks as two reference stacks in series). The fold sinks are the first cut's, and the stretch row stays open in `signoff/pending` with the first cut's figure. By the per-device breakdown, 1.3 times the sinks' gate area would bring fs_hot from 3.08 to about 2.94 uVrms (an estimate, not simulated); it was not tried.
+
 
 ## Settling after power-up
 
