@@ -92,6 +92,10 @@ else
 end
 option gmin=$gmin_value
 option itl1=10000
+* gear integration: in settle mode the loop's fast modes sit far below the 200 us step, and the
+* trapezoidal rule leaves them undamped (out alternated by 6 mV from step to step at sf, 0 C,
+* passives low, doc/design_notes.md)
+option method=gear
 echo "gmin_s = $gmin_value"
 
 * settled state

@@ -86,7 +86,7 @@ The channel plan was reviewed against the specification before design work began
      - The kit's junctions carry no noise in ngspice, so the noise row left out the pseudo-resistors, which conduct through their junctions.
      - serious
      - The noise bench adds 4kT Re(Y) of each stack through the transimpedance from xp and xn to out, from .ac runs in the same deck, and prints the figure with and without it. The row is judged on the sum.
-     - noise bench at every corner; tests/test_lesvia_measure.py on an RC ladder with a known answer
+     - noise bench at every corner (the stacks add 0.07 uVrms at tt and 0.40 to 0.44 uVrms at fs_hot and fast_hot, signoff run of 2026-12-25); tests/test_lesvia_measure.py on an RC ladder with a known answer
    * - F3
      - The loop bench wrote out the core's children, and the block benches read device operating points inside the core, so the loop would never be measured on the extracted core and the probes would fail on renumbered devices.
      - serious
@@ -111,7 +111,7 @@ The channel plan was reviewed against the specification before design work began
      - With their gates low, narrow pfet_01v8 stacks conduct too weakly with the source at vref (200 Mohm at tt, 2.4 Gohm at sf_cold), so no pulse of 20 ms settles xp.
      - blocker
      - Stacks in pfet_01v8_lvt at l=0.5 with the same junction areas, and g_on from a replica with about 10 nA, the same for both stacks. R_on is 2.0e7 to 6.4e7 ohm over the corners.
-     - settle bench; settle-mode phase margin row (21.0 deg worst, fs_hot)
+     - settle bench; settle-mode phase margin row (21.0 deg worst, fs_hot, signoff run of 2026-12-25)
    * - C5
      - At release each gate pumps its channel and accumulation charge into the wells, which drains into xp and xn over seconds. The two sides cancel only as well as the stacks match, and the kit's mismatch varies neither junction nor gate area.
      - serious

@@ -116,7 +116,9 @@ def run_sim(config, bench, corner, out, extra=(), label=None, cwd=None, cores=1)
     result = subprocess.run(command, capture_output=True, text=True, cwd=cwd)
     lines = [line for line in result.stdout.splitlines() if line.startswith((bench, "row "))]
     label = label or f"{bench} {corner}"
-    if result.returncode != 0 or not any(line.startswith("row ") for line in lines):
+    rows = [line for line in lines if line.startswith("row ")]
+    # signoff sim exits non-zero when a row is missed; such a run did run, and its rows are kept
+    if not rows or (result.returncode != 0 and not any("missed" in line for line in rows)):
         tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
         return False, [f"{label}: did not run: " + " | ".join(tail)]
     return True, [f"{label}: {line}" if line.startswith("row ") else line for line in lines]

@@ -83,3 +83,28 @@ def test_lopsided_stack_scales_junctions_only():
 def test_lopsided_stack_without_subcircuit_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.lopsided_stack(STACK.replace("lesvia_pseudores", "other"))
+
+
+def fake_sim(monkeypatch, returncode, stdout):
+    result = crossings.subprocess.CompletedProcess([], returncode, stdout=stdout, stderr="")
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: result)
+
+
+def test_a_missed_row_is_kept_as_a_run(monkeypatch):
+    fake_sim(monkeypatch, 1, "settle x: a=1\nrow settle_recovery_10ms, missed on the schematic: 11.6 mV\nNot a sign-off.\n")
+    ran, lines = crossings.run_sim("c.toml", "settle", "x", "out")
+    assert ran
+    assert lines == ["settle x: a=1", "settle x: row settle_recovery_10ms, missed on the schematic: 11.6 mV"]
+
+
+def test_a_failed_run_without_a_missed_row_did_not_run(monkeypatch):
+    fake_sim(monkeypatch, 1, "settle x: a=1\nrow settle_recovery_10ms, met on the schematic: 1 mV\nerror: crash\n")
+    ran, lines = crossings.run_sim("c.toml", "settle", "x", "out")
+    assert not ran
+    assert lines[0].startswith("settle x: did not run:")
+
+
+def test_a_run_without_rows_did_not_run(monkeypatch):
+    fake_sim(monkeypatch, 0, "settle x: a=1\n")
+    ran, _ = crossings.run_sim("c.toml", "settle", "x", "out")
+    assert not ran

@@ -1,51 +1,74 @@
 # Lesvia
 
-Lesvia is a microwatt, low-noise biopotential input channel for ECG and EEG electrodes on SKY130, delivered as a hard block. Two 20 pF MIM input capacitors block the electrode offset, and a PMOS-input folded-cascode OTA with a 200 fF feedback capacitor gives a gain of 100 (40 dB). Stacked PMOS pseudo-resistors across the feedback capacitors set the lower corner, an 11 pF load at the OTA output sets the upper corner, and a PMOS source follower drives the 1 pF input of the converter that follows. Two static test pins let a production tester read the noise floor and the gain without electrodes.
+Lesvia is a microwatt, low-noise biopotential input channel for ECG and EEG electrodes on SKY130, delivered as a hard block. Two 20 pF MIM input capacitors block the electrode offset, and a PMOS-input folded-cascode OTA with a 200 fF feedback capacitor gives a gain of 100 (40 dB). Stacked PMOS pseudo-resistors across the feedback capacitors set the lower corner, an 11 pF load at the OTA output sets the upper corner, and a PMOS source follower drives the 1 pF input of the converter that follows. Two static test pins let a production tester read the noise floor and the gain without electrodes, and a settle pin brings the channel back within milliseconds after an electrode event.
 
 ```
-           Cin_p 100 u                     Cf_p 1 u || PR_p
- in_p ──┬────||─────────────┬─ xp ─────────────||──────── vref
+           Cin_p 100 u                     Cf_p 1 u || PR_p(g)
+ in_p ──┬────||─────────────┬─ xp ─────────────||──────────────── vref
         Ssp(vref)           ├─ Ctd 1 u ─ vref
                             │      ┌─────┐
                             └──────┤+    │
                                    │ OTA ├── vo ──┬── SF ── out ── 1 pF (converter)
                             ┌──────┤-    │        ├── C_L
-           Cin_n 100 u      │      └─────┘        │
- in_n ──┬────||─────────────┼─ xn ─────||─────────┘
-        Ssn(vref)           │      Cf_n 1 u || PR_n
+           Cin_n 100 u      │      └─────┘        │ (vo and vfb are joined in the channel)
+ in_n ──┬────||─────────────┼─ xn ─────||─────────┴ vfb
+        Ssn(vref)           │      Cf_n 1 u || PR_n(g)
  test_in ─ Sti ─┬─ Ct 1 u ──┘
  vref ──── Str ─┘
- test_short, test_inject ─ lesvia_testctl ─ switch gates      ibias ─ lesvia_bias ─ OTA, SF
+ test_short, test_inject, settle ─ lesvia_testctl ─ switch gates, lesvia_settle ─ g
+ ibias ─ lesvia_bias ─ OTA, SF, settle driver
 ```
 
 Every block is a hand-written SPICE subcircuit under `spice/` at transistor level on the kit's models, except `lesvia_caps.sp`, which `scripts/gen_caps.py` types out. Sizes come from the gm/ID, intrinsic gain and noise tables in `doc/tables/`, which `scripts/gmid_tables.py` derives from ngspice (`make tables`); the tables that set the input pair are plotted in `doc/gmid_input_pair.png`.
 
+The core (`lesvia_core`: capacitor array, OTA, bias, both pseudo-resistors and the settle driver) is drawn by `layout/lesvia_core.py` with gdstk into `build/layout/lesvia_core.gds` (459.8 x 216.5 um in the `make layout` of 2026-12-25, `doc/lesvia_core_layout.png`); no GDS is committed. The load capacitor, the follower, the test switches and the decoder are not drawn yet and run as schematics.
+
+## Sign-off
+
+`signoff`, the machine's sign-off command, is a tool this project needs: it judges every row of the specification from the project's benches and layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, with its reason.
+
+- `signoff/lesvia_core.toml` judges the drawn core: DRC in KLayout and Magic, LVS against the core's spice files, capacitance extraction, and the locked upper-corner row at slow_cold, on the whole channel with the extracted core. Its last run (2026-12-25) gave SIGNOFF PASS.
+- `signoff/lesvia.toml` judges the whole channel at the lock's five corners. The core in every bench is its extracted netlist; the other blocks are schematics with their junction areas. Its last run (2026-12-25) gave SIGNOFF OPEN: the model, logic and flow rows are not built yet.
+
 ## Results
 
-All figures below come from one run of `signoff run signoff/lesvia.toml` on the schematic netlists (no layout is drawn yet), with the worst value over the five corners of the lock (tt, slow_cold, fast_hot, sf_cold, fs_hot) unless a corner is named.
+All figures below come from one run of `signoff run signoff/lesvia.toml` (2026-12-25), with the worst value over the five corners of the lock (tt, slow_cold, fast_hot, sf_cold, fs_hot) unless a corner is named. They are figures of the channel with the extracted core and the other blocks on their schematics, except the rows marked schematic, whose benches instantiate blocks from their own files.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| midband gain | 39 to 41 dB | 39.76 dB | fs_hot | ac |
-| input-referred noise, 1 Hz to 1 kHz | at most 5 uVrms | 3.03 uVrms | fast_hot | noise |
-| lower -3 dB corner | at most 1 Hz | 0.19 Hz | fs_hot | ac |
-| upper -3 dB corner, 1 pF load | at least 2 kHz | 4.43 kHz | fs_hot | ac |
-| CMRR at 50 Hz, 30 mismatch samples | at least 44 dB | 92.0 dB | tt, sample 12 | cmrr |
-| supply power | at most 12 uW | 10.30 uW | tt | power |
-| test-mode gain error | within 0.5 dB | 0.001 dB | tt | testmode |
-| whole-channel transient gain | 39 to 41 dB | 39.70 dB | fs_hot | channel |
-| phase margin | at least 60 deg | 90.2 deg | fast_hot | loop |
-| loop gain at 10 Hz | at least 30 dB | 41.3 dB | fs_hot | loop |
-| OTA open-loop gain at 10 Hz | at least 76 dB | 79.2 dB | fs_hot | block_ota |
-| smallest headroom (Vds less Vdsat) | at least 0 mV | 55 mV | fast_hot | block_bias |
+| midband gain | 39 to 41 dB | 39.73 dB | fs_hot | ac |
+| input-referred noise, 1 Hz to 1 kHz, pseudo-resistors counted | at most 5 uVrms | 3.08 uVrms (3.05 without the pseudo-resistors) | fast_hot | noise |
+| lower -3 dB corner | at most 1 Hz | 0.0020 Hz | fs_hot | ac |
+| upper -3 dB corner, 1 pF load | at least 2 kHz | 4.39 kHz | fs_hot | ac |
+| CMRR at 50 Hz, 30 mismatch samples | at least 44 dB | 76.2 dB | tt, sample 19 | cmrr |
+| supply power | at most 12 uW | 10.31 uW | tt | power |
+| test-mode gain error | within 0.5 dB | -0.007 dB | fast_hot | testmode |
+| whole-channel transient gain | 39 to 41 dB | 39.67 dB | fs_hot | channel |
+| phase margin | at least 60 deg | 90.1 deg | fast_hot | loop |
+| loop gain at 10 Hz | at least 30 dB | 41.6 dB | fs_hot | loop |
+| phase margin with settle high | at least 20 deg | 21.0 deg | fs_hot | loop |
+| OTA open-loop gain at 10 Hz (schematic) | at least 76 dB | 79.2 dB | fs_hot | block_ota |
+| pseudo-resistance of one stack at vref, gates at vdd (schematic) | at least 2.5e12 ohm | 2.7e13 ohm | fs_hot | block_pseudores |
+| smallest headroom, Vds less Vdsat (schematic) | at least 0 mV | 54.6 mV | fast_hot | block_bias |
+| pull-down of test_short, test_inject and settle | 5 to 20 nA | 9.58 to 10.78 nA | slow_cold, fast_hot | block_testsw |
+| output load at vo = 0.4 V and 1.1 V | 8.8 to 13.2 pF | 9.77 pF and 11.82 pF | fs_hot, sf_cold | block_cload |
+| noise with test_short high against normal mode | within 15 % | 0.31 % | fs_hot | noise |
+| out 10 ms after a settle pulse, against the no-step channel | within 10 mV | 0.08 mV | sf_cold | settle |
+| the same 1 s after the pulse | within 10 mV | 0.11 mV | sf_cold | settle |
+| step of out at release | within 20 mV | -0.89 mV | fast_hot | settle |
+| xp against vref with settle low, after the pulse | at most 50 mV | 1.86 mV | sf_cold | settle |
 
-The stretch noise row (3 uVrms) is missed at fast_hot and fs_hot by 0.03 uVrms, and the stretch lower-corner row (0.5 Hz) is met. The model, logic and flow rows have no bench yet and stand in `signoff/pending`, which lists every open item with its reason.
+The drawn core's own run (`signoff run signoff/lesvia_core.toml`, 2026-12-25) gives SIGNOFF PASS, with an upper corner of 4.72 kHz at slow_cold on the extracted core.
 
-At the cold corners ngspice finds no operating point with the kit's junction model below a gmin of 1e-14 S, so those corners run at 1e-14 S, where the pseudo-resistors are shunted and the reported lower corner is an upper bound. The other corners run at 1e-21 S. `doc/design_notes.md` records the runs behind this.
+The stretch noise row (3 uVrms) is missed at fast_hot (3.08 uVrms) and fs_hot (3.08 uVrms) and met at the other corners (2.96 to 2.99 uVrms), and the stretch lower-corner row (0.5 Hz) is met. `doc/design_notes.md` records an attempt that met the stretch noise row and why it was not kept. The model, logic and flow rows have no bench yet and stand in `signoff/pending`.
+
+The noise figure runs on the channel with the extracted core. ngspice gives the kit's junctions no noise, so the noise bench adds the pseudo-resistors' own noise: a copy of each stack (schematic) at the operating point's levels gives its admittance Y(f), a probe on xp and on xn gives the transimpedance Z(f) to out, and 4kT Re(Y) |Z|^2 over 1 Hz to 1 kHz is added to the .noise result. The bench prints the figure with and without it and fails when xp or xn cannot be reached; the row is judged on the sum.
+
+At the cold corners ngspice finds no operating point with the kit's junction model below a gmin of 1e-14 S, so those corners run at 1e-14 S, where the pseudo-resistors are shunted and the reported lower corner is an upper bound. The other corners run at 1e-21 S.
 
 ### Noise by device
 
-Input-referred noise over 1 Hz to 1 kHz from the `.noise` contributions of each device (`make noise-breakdown`, bench noise_breakdown, schematic).
+Input-referred noise over 1 Hz to 1 kHz from the `.noise` contributions of each device (`make noise-breakdown`, bench noise_breakdown, schematic core, 2026-12-25).
 
 | devices | tt (uVrms) | fs_hot (uVrms) |
 |---|---|---|
@@ -55,9 +78,12 @@ Input-referred noise over 1 Hz to 1 kHz from the `.noise` contributions of each 
 | NMOS cascodes | 0.14 | 0.15 |
 | bias | 0.09 | 0.09 |
 | follower | 0.09 | 0.09 |
-| total | 2.97 | 3.03 |
+| PMOS cascodes | 0.02 | 0.02 |
+| total, without the pseudo-resistors | 2.97 | 3.02 |
 
-Flicker noise is 2.15 of the 2.28 uVrms of the pair and 1.77 of the 1.88 uVrms of the sinks at tt. The kit's BSIM4 junctions carry no shot noise, so the pseudo-resistors, which conduct mainly through their junctions, are missing from this table. Their 4kT/R noise adds about 0.7 uVrms at fs_hot by hand (both sides, R of 5e12 ohm), which takes the total to about 3.1 uVrms.
+Flicker noise is 2.14 of the 2.28 uVrms of the pair and 1.77 of the 1.88 uVrms of the sinks at tt.
+
+The kit's junctions carry no noise in ngspice, so the pseudo-resistors are missing from this table; the noise bench adds them (above).
 
 ## Use
 
@@ -65,14 +91,12 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 
 | command | what it does |
 |---|---|
-| `make run` | installs the Python packages and runs the whole channel at the typical corner (channel, ac, noise, power, testmode and loop benches), printing their figures |
-| `make test` | installs the Python packages, runs the project's own tests (pytest) and then `signoff run signoff/lesvia.toml` over all five corners |
+| `make run` | installs the Python packages, draws the core and runs the whole channel at the typical corner (channel, ac, noise, power, testmode and loop benches), printing their figures |
+| `make test` | installs the Python packages, runs the project's own tests (pytest), draws the core, and runs `signoff run signoff/lesvia_core.toml` and then `signoff run signoff/lesvia.toml` over all five corners |
 
-`.ci/run` calls `make test`; its run on a clean clone with an empty HOME took 145 s on 8 cores (2026-12-25), against an aim of 30 minutes.
+`.ci/run` calls `make test`. `make run CORNER=fs_hot` runs another corner. The machine must have ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and the `signoff` command.
 
-`make run CORNER=fs_hot` runs another corner. The machine must have ngspice, the SKY130 kit under `$PDK_ROOT` and the `signoff` command, the project's sign-off tool. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-
-Other targets, outside CI: `make tables` regenerates the device tables and the plot, `make caps` retypes the capacitor array, `make powerup` records the output settling after a supply ramp at tt and fs_hot, and `make noise-breakdown` prints the table above.
+Other targets, outside CI: `make layout` draws the core, `make tables` regenerates the device tables and the plot, `make caps` retypes the capacitor array, `make powerup` records the output settling after a supply ramp at tt and fs_hot, `make noise-breakdown` prints the table above, and `make crossings` runs each block's shortest bench at the crossings of the ranges (ss and sf at 70 C, ff and fs at 0 C, the passives' high and low corners against the opposite transistor corner), 300 mismatch samples of the cmrr bench at tt, and the settle bench with the xn stack's junctions 10 % larger. `doc/design_notes.md` records its results.
 
 ## Ports
 
@@ -86,8 +110,15 @@ Other targets, outside CI: `make tables` regenerates the device tables and the p
 | test_short | digital in | high: both inputs shorted to vref; weak pull-down |
 | test_inject | digital in | high: inputs shorted and test_in reaches Ct; weak pull-down |
 | test_in | analog in | the tester's step, gain -Ct/Cf = -1 to out |
+| settle | digital in | high: both pseudo-resistors conduct and xp and xn return to vref; weak pull-down |
 
-test_in must sit at vref whenever test_inject changes, and the inputs must be idle when test_short rises, because a step left on Cf decays only through the pseudo-resistor.
+The core's own ports add vo (OTA output) and vfb (feedback end), which the channel joins, xp and xn (the floating nodes, for the noise bench), g (the pseudo-resistors' gate line), and the bias lines.
+
+## Sequences
+
+- Power-up: raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Without the pulse xp and xn start wherever the supply ramp leaves them and return through the pseudo-resistors over minutes.
+- After an electrode event (lead-on, a motion step, an input common step) and after every mode change of the test pins: a settle pulse of 20 ms. The output is then within 10 mV of its settled level 10 ms after release (bench settle).
+- test_in must sit at vref whenever test_inject changes, and the inputs must be idle when test_short rises.
 
 ## Layout of the repository
 
@@ -95,7 +126,8 @@ test_in must sit at vref whenever test_inject changes, and the inputs must be id
 |---|---|
 | `spice/` | one subcircuit a file |
 | `benches/` | ngspice decks, named as the lock names them, and block benches |
-| `scripts/` | table generator, capacitor generator, bench measurements, noise breakdown |
-| `signoff/` | configuration, the copy of the locked limits, and `pending` |
-| `doc/` | design notes, design review table, device tables and plot |
-| `tests/` | pytest, with the project's own inputs in `tests/cases/` |
+| `scripts/` | table generator, capacitor generator, bench measurements, noise breakdown, crossings |
+| `layout/` | the gdstk script of the core and its plot |
+| `signoff/` | configurations, the copies of the locked limits, and `pending` |
+| `doc/` | design notes, design review table, device tables and plots |
+| `tests/` | pytest, with the project's own inputs in `tests/cases/` and planted-bug patches in `tests/faults/` |

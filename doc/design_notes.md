@@ -113,11 +113,11 @@ The replica sink of the settle driver is 20 devices of w=0.5 l=20 in series from
 
 A sink of thirty devices (6.7 nA) raised R_on only from 2.0e7 to 2.2e7 ohm at fs_hot, where the replica runs in its linear region with under 30 mV across it, while the cold corners slowed by about 45 % (9.4e7 ohm at sf_cold). The margin at fs_hot cannot be bought with less current, so 10 nA is kept.
 
-The pulse is 20 ms. At fs_hot the channel after the 0.5 V common step down rings by about 40 mV early in the pulse and is within about 1 mV at release, and at sf_cold xp comes within 0.1 mV of vref about 10 ms into the pulse after the differential step (bench settle, `doc/settle_waveforms.png` at fs_hot).
+The pulse is 20 ms. At fs_hot the channel after the 0.5 V common step down rings by up to 32 mV in the first millisecond of the pulse and is within 0.01 mV of the no-step channel 3 ms into it, and at sf_cold xp comes within 0.25 mV of vref 8 ms into the pulse and within 0.01 mV by 15 ms after the differential step (bench settle with gear integration on the extracted core, signoff run of signoff/lesvia.toml on 2026-12-25; `doc/settle_waveforms.png` at fs_hot).
 
 ## Common step down at the cold corners
 
-After a 0.5 V common step down held for 1 s, a 20 ms pulse leaves xp and xn 1.63 mV below vref at sf_cold and 0.29 mV below at slow_cold. A stack whose far end is below vref draws only about the replica's current, so the input capacitors recharge slowly. Both sides carry the same residue, so out moves only 0.07 mV and every settle row holds (bench settle).
+After a 0.5 V common step down held for 1 s, a 20 ms pulse leaves xp and xn 1.89 mV below vref at sf_cold and 0.35 mV below at slow_cold. A stack whose far end is below vref draws only about the replica's current, so the input capacitors recharge slowly. Both sides carry the same residue, so out moves only 0.08 mV at 10 ms and 0.11 mV at 1 s, and every settle row holds (bench settle on the extracted core, signoff run of signoff/lesvia.toml on 2026-12-25).
 
 ## Stacks after release
 
@@ -158,3 +158,7 @@ With no mismatch, CMRR at tt is 77.9 dB on the extracted core against 110.9 dB o
 ## Lower corner of the extracted core
 
 At tt the stacks' wells and inner nodes come out of the settle transient at about 1.1 V on the extracted core, against 1.44 V on the schematic, because the extraction adds each well's capacitance to the substrate, which the kit's MOS model leaves out. f_low falls from 1.2e-4 Hz to 8.7e-9 Hz, below the first point of a sweep from 1e-7 Hz, so the ac bench failed its check that the response at the first point lies 3 dB below the peak. The sweep now starts at 1e-12 Hz, and the check holds at every corner.
+
+## Trapezoidal ringing in the settle bench
+
+The first crossings run (`make crossings`, 2026-12-25) missed both recovery rows at sf, 0 C, passives low: out 11.6 mV off 10 ms after release and 11.5 mV after 1 s, after the 300 mV differential step. The waveform showed out alternating by about 6 mV (xp by about 0.96 mV) from one time step to the next, at the bench's 200 us largest step, through the whole pulse, in the channel with the step only; release froze whatever phase it fell on. The trapezoidal rule leaves the settle-mode loop's fast modes, far shorter than the step, undamped. The settle bench now integrates with gear, and the same deck then gives 0.002 mV at 10 ms, 0.037 mV at 1 s and a release step of -1.07 mV in every channel alike (one ngspice run of the crossing's deck).
