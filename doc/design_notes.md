@@ -162,3 +162,26 @@ At tt the stacks' wells and inner nodes come out of the settle transient at abou
 ## Trapezoidal ringing in the settle bench
 
 The first crossings run (`make crossings`, 2026-12-25) missed both recovery rows at sf, 0 C, passives low: out 11.6 mV off 10 ms after release and 11.5 mV after 1 s, after the 300 mV differential step. The waveform showed out alternating by about 6 mV (xp by about 0.96 mV) from one time step to the next, at the bench's 200 us largest step, through the whole pulse, in the channel with the step only; release froze whatever phase it fell on. The trapezoidal rule leaves the settle-mode loop's fast modes, far shorter than the step, undamped. The settle bench now integrates with gear, and the same deck then gives 0.002 mV at 10 ms, 0.037 mV at 1 s and a release step of -1.07 mV in every channel alike (one ngspice run of the crossing's deck).
+
+## Crossings of the ranges
+
+`make crossings` (2026-12-25) ran each block's shortest bench once at the eight crossings that the ranges allow: ss and sf at 1.62 V and 70 C with the passives high, ff at 1.98 V and fs at 1.62 V at 0 C with the passives low, and the passives' low and high corners against the opposite transistor corner (ss and sf at 0 C with the passives low, ff at 1.98 V and fs at 70 C with the passives high). It also ran 300 mismatch samples of the cmrr bench at tt, and the settle bench at the lock's five corners with the xn stack's junction areas 10 % larger (schematic stacks). The settle runs missed two rows at sf, 0 C, passives low (11.6 and 11.5 mV) through trapezoidal ringing (above); the settle bench with gear integration was run again at the eight crossings and the five lopsided corners (`scripts/crossings.py --benches settle --samples 0`, same day), and those runs give the settle lines below. Every row holds.
+
+| row | worst over the crossings | where |
+|---|---|---|
+| gain | 39.74 dB (39.74 to 39.80) | fs, 70 C, passives high |
+| f_high | 4407 Hz | fs, 70 C, passives high |
+| f_low | 0.0024 Hz; 0.0011 Hz at the 0 C crossings, an upper bound at gmin 1e-14 S | fs, 70 C, passives high |
+| ota_gain | 79.19 dB | fs, 70 C, passives high |
+| headroom | 54.6 mV | ff, 70 C, passives high |
+| pseudores_r | 2.69e13 ohm | fs, 70 C, passives high |
+| pull-downs | 9.53 to 10.78 nA | ss, 70 C and ff, 70 C |
+| cload at 0.4 V and 1.1 V | 9.77 pF and 11.82 pF | fs, 70 C, passives high and sf, 0 C, passives low |
+| settle recovery at 10 ms and 1 s | 0.004 mV and 0.051 mV | sf, 70 C and ss, 70 C |
+| settle release step | -1.07 mV | sf, 0 C, passives low |
+| settle xp offset | 0.20 mV | ff, 70 C, passives high |
+| cmrr, 300 samples at tt | 75.99 dB (75.99 to 80.45, sigma 0.73 dB) | sample 185 |
+| settle, xn stack junctions 10 % larger: recovery at 10 ms and 1 s, release step | 0.074 mV, 0.061 mV, 0.079 mV | sf_cold |
+| settle, xn stack junctions 10 % larger: xp offset | 1.57 mV | sf_cold |
+
+The lopsided stack moves the recovery by under 0.1 mV at every corner, so the stacks' junction mismatch is far inside the settle rows. With the trapezoidal rule the same lopsided run had given 0.53 mV at fs_hot, and the crossing ss, 0 C, passives low 0.54 mV, both from the same ringing.
