@@ -316,6 +316,17 @@ def array_plan(caps):
     return places
 
 
+def equal_runs(cells, plate):
+    """First row, last row and net of each run of cells in a column whose plate holds the same net."""
+    row = 0
+    while row < len(cells):
+        end = row
+        while end + 1 < len(cells) and cells[end + 1][plate] == cells[row][plate]:
+            end += 1
+        yield row, end, cells[row][plate]
+        row = end + 1
+
+
 def draw_array(cell, places, x0, y0, links):
     """Draws the array with its dummy ring from (x0, y0) and appends each net's run to the spines to links."""
     half = UNIT / 2
@@ -374,12 +385,7 @@ def draw_array(cell, places, x0, y0, links):
         sx = cx - half - 0.55
 
         # top plates: chains of equal nets, each leaving through the gap to its right
-        row = 0
-        while row < ROWS:
-            end = row
-            while end + 1 < ROWS and cells[end + 1]["top"] == cells[row]["top"]:
-                end += 1
-            net = cells[row]["top"]
+        for row, end, net in equal_runs(cells, "top"):
             for r in range(row, end):
                 rect(cell, MET4, cx - STRAP / 2, centre(0, r + 1)[1], cx + STRAP / 2, centre(0, r + 2)[1])
             down = row == 0 and buses[net][1] < y0
@@ -393,15 +399,9 @@ def draw_array(cell, places, x0, y0, links):
                 ybus = buses[net][1]
                 rect(cell, MET4, xgap - 0.5, ygap, xgap + 0.5, ybus)
                 reach[net].append(xgap)
-            row = end + 1
 
         # bottom plates: met2 straps under the via2 columns
-        row = 0
-        while row < ROWS:
-            end = row
-            while end + 1 < ROWS and cells[end + 1]["bottom"] == cells[row]["bottom"]:
-                end += 1
-            net = cells[row]["bottom"]
+        for row, end, net in equal_runs(cells, "bottom"):
             ylow = centre(0, row + 1)[1] - half
             yhigh = centre(0, end + 1)[1] + half
             if net in buses:
@@ -414,7 +414,6 @@ def draw_array(cell, places, x0, y0, links):
                 square(cell, VIA1, sx, ylink, 0.15)
                 rect(cell, MET1, sx - 0.16, ylink - 0.15, sx + 0.16, ylink + 0.15)
                 links.append((net, MET1, sx - 0.16, ylink, 0.3))
-            row = end + 1
 
     for net, (layer, y) in buses.items():
         rect(cell, layer, min(reach[net]) - 0.5, y - 0.5, min(reach[net]) + 0.5, y + 0.5)
