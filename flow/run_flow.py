@@ -15,7 +15,6 @@ CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "lesvia_testctl"
 PLATFORM = "sky130hd"
 THREADS = 2
-TIMEOUT_S = 25 * 60
 
 # the flow's metrics and the endpoint report must give the same worst slack to within this
 AGREEMENT_NS = 0.002
@@ -149,11 +148,7 @@ def run_flow(work):
         f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "finish",
     ]
     with open(log, "w") as out:
-        try:
-            result = subprocess.run(command, cwd=work, env=env, stdout=out, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"the flow did not finish in {TIMEOUT_S // 60} minutes, see {log}") from None
+        result = subprocess.run(command, cwd=work, env=env, stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-15:]
         raise FlowError("the flow failed (exit {}), see {}:\n{}".format(result.returncode, log, "\n".join(tail)))
