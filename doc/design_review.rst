@@ -122,3 +122,33 @@ The channel plan was reviewed against the specification before design work began
      - minor
      - The noise bench takes Y(f) of each stack from an .ac run at the same bias.
      - noise bench; RC ladder test of the integration
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project. The run must fail the check named beside it, and passes without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 18 20
+
+   * - fault
+     - slip
+     - guards
+     - fails
+   * - settle_polarity
+     - settle and its complement swapped at the core instance, so the stacks sit at the replica level in normal operation
+     - F1, C1
+     - f_low row (signoff/lesvia.toml)
+   * - layout_centre_order
+     - the four central units of the capacitor array ordered by name, so the top plates of the centre column join no strap
+     - S3
+     - LVS (signoff/lesvia_core.toml)
+   * - cload_half_length
+     - the load gates drawn at half their length, which halves C_L and doubles the upper corner that the model carries
+     - cload_low and cload_high rows, the model's upper corner
+     - cload_low row (signoff/lesvia.toml)
+   * - inject_from_short
+     - the inject gate decoded from test_short instead of test_inject
+     - R5
+     - logic_bench row (signoff/lesvia.toml)

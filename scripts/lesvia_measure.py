@@ -523,6 +523,65 @@ def measure_tran(path, f0, normal, step, after, step_window=1e-3, step_settle=0.
     }
 
 
+HARMONICS = 5
+
+
+def harmonic_fit(time, values, frequency, harmonics=HARMONICS):
+    """Least-squares amplitudes of the fundamental and its harmonics up to the given order, with an offset."""
+    omega = 2.0 * math.pi * frequency
+    columns = [np.ones_like(time)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * omega * time), np.sin(order * omega * time)]
+    basis = np.column_stack(columns)
+    weights = np.sqrt(trapezoid_weights(time))
+    solution, _, rank, _ = np.linalg.lstsq(basis * weights[:, None], values * weights, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("the harmonic fit is singular")
+    return [float(math.hypot(solution[2 * order - 1], solution[2 * order])) for order in range(1, harmonics + 1)]
+
+
+def measure_thd(path, f0, segments, input_name="v(in_p,in_n)", output_name="v(out)"):
+    """Distortion of the output over each segment, named by the input amplitude that the segment carries.
+
+    Each segment is fitted over its last whole periods of f0 with harmonics up to
+    the fifth. thd_<amplitude>uv_pct is the rms of harmonics 2 to 5 over the
+    fundamental, and gain_<amplitude>uv_db the fundamental's gain.
+    """
+    table = read_table(path)
+    if table.scale_name != "time":
+        raise MeasureError(f"{path}: scale is {table.scale_name}, a transient table was expected")
+    if f0 <= 0:
+        raise MeasureError(f"sine frequency {f0:g} Hz is not positive")
+    if not segments:
+        raise MeasureError("no segment given")
+    time = table.scale
+    output = table.real(output_name)
+    drive = table.real(input_name)
+    period = 1.0 / f0
+
+    figures = {}
+    for start, stop in segments:
+        periods = math.floor((stop - start) / period + 1e-9)
+        if periods < 1:
+            raise MeasureError(f"the segment {start:g} to {stop:g} s holds no whole period of {f0:g} Hz")
+        fit_start = stop - periods * period
+        fit_time, fit_output = window_samples(time, output, fit_start, stop)
+        if len(fit_time) < 4 * HARMONICS * periods:
+            raise MeasureError(f"{len(fit_time)} samples over {periods} periods are too few for {HARMONICS} harmonics")
+        _, fit_drive = window_samples(time, drive, fit_start, stop)
+        output_amplitudes = harmonic_fit(fit_time, fit_output, f0)
+        drive_amplitude = harmonic_fit(fit_time, fit_drive, f0)[0]
+        if drive_amplitude <= 0 or output_amplitudes[0] <= 0:
+            raise MeasureError(f"no sine at f0 in the segment {start:g} to {stop:g} s")
+        label = f"{round(drive_amplitude * 1e5) * 10}uv"
+        if f"thd_{label}_pct" in figures:
+            raise MeasureError(f"two segments carry the same input amplitude ({label})")
+        harmonics_rms = math.sqrt(sum(amplitude ** 2 for amplitude in output_amplitudes[1:]))
+        figures[f"thd_{label}_pct"] = 100.0 * harmonics_rms / output_amplitudes[0]
+        figures[f"gain_{label}_db"] = 20.0 * math.log10(output_amplitudes[0] / drive_amplitude)
+    return figures
+
+
 def read_headroom(path):
     """Rows of `name vds vdsat` (PMOS with negative values) as a list of (name, vds, vdsat)."""
     path = Path(path)
@@ -609,6 +668,13 @@ def parse_arguments(arguments):
     tran.add_argument("--reference", default="v(vref)")
     tran.add_argument("--test-in", default="v(test_in)")
 
+    thd = kinds.add_parser("thd", help="thd_<amplitude>uv_pct and gain_<amplitude>uv_db for each segment")
+    thd.add_argument("file")
+    thd.add_argument("--f0", type=float, required=True, metavar="HZ")
+    thd.add_argument("--segment", type=float, nargs=2, action="append", required=True, metavar=("START", "STOP"))
+    thd.add_argument("--input", default="v(in_p,in_n)")
+    thd.add_argument("--output", default="v(out)")
+
     headroom = kinds.add_parser("headroom", help="min_headroom_mv")
     headroom.add_argument("file")
     return parser.parse_args(arguments)
@@ -633,6 +699,9 @@ def run(arguments):
         figures = measure_tran(options.file, options.f0, tuple(options.normal), options.step, tuple(options.after),
                                options.step_window, options.step_settle, options.input, options.output,
                                options.reference, options.test_in)
+    elif options.kind == "thd":
+        figures = measure_thd(options.file, options.f0, [tuple(segment) for segment in options.segment],
+                              options.input, options.output)
     else:
         figures, worst_device = measure_headroom(options.file)
 

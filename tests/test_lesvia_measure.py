@@ -684,3 +684,49 @@ def test_command_line_truncated_file(tmp_path, ac_file):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "fields" in result.stderr
+
+
+# distortion
+
+def distorted_segments(tmp_path, amplitudes, second, third, f0=100.0, length=0.04):
+    """Segments of a sine that steps in amplitude, with known second and third harmonics at the output."""
+    time = np.linspace(0.0, length * len(amplitudes), round(length * len(amplitudes) * f0 * 200) + 1)
+    step = np.minimum((time // length).astype(int), len(amplitudes) - 1)
+    amplitude = np.array(amplitudes)[step]
+    phase = 2 * math.pi * f0 * time
+    drive = amplitude * np.sin(phase)
+    output = 0.9 + 100 * drive + second * np.cos(2 * phase) + third * np.sin(3 * phase + 0.3)
+    path = write_table(tmp_path / "thd.txt", "time", time, {"v(in_p,in_n)": drive, "v(out)": output})
+    segments = [(length * (index + 0.5), length * (index + 1)) for index in range(len(amplitudes))]
+    return path, segments
+
+
+def test_thd_recovers_known_harmonics(tmp_path):
+    path, segments = distorted_segments(tmp_path, [0.5e-3, 2e-3], second=1e-3, third=2e-3)
+    figures = measure.measure_thd(path, 100.0, segments)
+    assert figures["thd_500uv_pct"] == pytest.approx(100 * math.hypot(1e-3, 2e-3) / 0.05, rel=1e-3)
+    assert figures["thd_2000uv_pct"] == pytest.approx(100 * math.hypot(1e-3, 2e-3) / 0.2, rel=1e-3)
+    assert figures["gain_500uv_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_thd_of_a_clean_sine_is_small(tmp_path):
+    path, segments = distorted_segments(tmp_path, [1e-3], second=0.0, third=0.0)
+    assert measure.measure_thd(path, 100.0, segments)["thd_1000uv_pct"] < 1e-4
+
+
+def test_thd_fails_on_a_segment_shorter_than_a_period(tmp_path):
+    path, _ = distorted_segments(tmp_path, [1e-3], second=0.0, third=0.0)
+    with pytest.raises(MeasureError, match="no whole period"):
+        measure.measure_thd(path, 100.0, [(0.030, 0.035)])
+
+
+def test_thd_fails_on_an_ac_table(tmp_path, ac_file):
+    with pytest.raises(MeasureError, match="transient"):
+        measure.measure_thd(ac_file, 100.0, [(0.0, 0.02)])
+
+
+def test_thd_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "thd.txt"
+    path.write_text(" time v(in_p,in_n) v(out)\n 0 0 0.9\n 1e-4 garbled 0.9\n")
+    with pytest.raises(MeasureError):
+        measure.measure_thd(path, 100.0, [(0.0, 0.02)])

@@ -1,0 +1,87 @@
+lesvia psrr: differential gain against the gain from vdd to out at 50 Hz
+.include $ROOT/spice/lesvia_core.sp
+.include $ROOT/spice/lesvia_bias.sp
+.include $ROOT/spice/lesvia_ota.sp
+.include $ROOT/spice/lesvia_pseudores.sp
+.include $ROOT/spice/lesvia_settle.sp
+.include $ROOT/spice/lesvia_caps.sp
+.include $ROOT/spice/lesvia_channel.sp
+.include $ROOT/spice/lesvia_cload.sp
+.include $ROOT/spice/lesvia_sf.sp
+.include $ROOT/spice/lesvia_testsw.sp
+.include $ROOT/spice/lesvia_testctl.sp
+
+vdd vdd 0 dc {vdd} ac 0
+vref vref 0 0.7
+ib ibias 0 250n
+
+* electrodes through 10 kohm per side; the second run moves the ac source to vdd
+vsp sp vref dc 0 ac 0.5
+vsn sn vref dc 0 ac 0.5 180
+rsp sp in_p 10k
+rsn sn in_n 10k
+
+vts tsd 0 0
+rts tsd test_short 10k
+vti tid 0 0
+rti tid test_inject 10k
+* settle pin: the source steps to vdd at power-up and the coupling capacitor makes a pulse of
+* about 40 ms, which the operating point's transient applies before the analyses
+vse sed 0 {vdd}
+cse sed sep 60n
+rsd sep 0 1meg
+rse sep settle 10k
+rtin vref test_in 10k
+
+xdut vdd 0 in_p in_n vref ibias out test_short test_inject test_in settle lesvia_channel
+cconv out 0 1p
+
+.control
+set num_threads=1
+
+* solver settings
+* the kit's junction model gives no newton solution below 1e-14 S at 0 C, where the
+* pseudo-resistor conductance falls to 1e-16 S; the floating nodes need many iterations
+if $temp < 10
+  set gmin_value = 1e-14
+else
+  set gmin_value = 1e-21
+end
+option gmin=$gmin_value
+option itl1=10000
+echo "gmin_s = $gmin_value"
+
+* settled state
+* with g at vdd the floating nodes have no usable dc solution, so every operating point is the
+* end of an 80 ms transient from power-up that applies the settle pulse and releases it
+optran 0 0 0 20u 80m 0
+
+op
+if abs(v(xdut.vo) - v(vref)) > 0.05
+  echo "error: no operating point, vo is not at vref"
+  quit 1
+end
+if v(xdut.settle_buffered) > 0.1*v(vdd)
+  echo "error: the settle pulse did not end before the operating point"
+  quit 1
+end
+
+* differential, 1 V between the pins
+ac lin 1 50 50
+let differential = mag(v(out))
+set differential_gain = "$&differential"
+
+* supply, 1 V on vdd with the electrodes quiet
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 50 50
+let supply = mag(v(out))
+if supply <= 0
+  echo "error: no output from the supply"
+  quit 1
+end
+let psrr = 20*log10($differential_gain/supply)
+echo "psrr_db = $&psrr"
+.endc
+.end
