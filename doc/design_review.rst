@@ -35,8 +35,8 @@ The channel plan was reviewed against the specification before design work began
    * - R5
      - An open test pin floats, so the switch gates are undefined; a combinational decoder gives the flow no constrained path.
      - serious
-     - A long NMOS pull-down on each pin, biased from vbn, about 10 nA with the pin high. The decoder's flow constraints come with its RTL.
-     - pulldown rows (block_testsw) at every corner; logic and flow benches pending
+     - A long NMOS pull-down on each pin, biased from vbn, about 10 nA with the pin high. The flow constrains the pin-to-output paths with a 10 ns virtual tester clock and 4 ns input and output delays, and fails when an endpoint is unconstrained or a slack is infinite. The RTL benches drive every pin combination and start from open pins with pull-downs.
+     - pulldown rows (block_testsw) at every corner; logic_bench row (Icarus and the model co-simulation); logic_slack and logic_route rows (flow); planted fault inject_from_short
    * - R6
      - A 70 dB OTA leaves a loop gain of 29.5 dB, under the 30 dB row.
      - minor
@@ -50,8 +50,8 @@ The channel plan was reviewed against the specification before design work began
    * - R8
      - A flicker exponent of 1 in the model reads the 1/f power 36 % low.
      - minor
-     - The model takes its exponent from the transistor noise.
-     - model bench, pending
+     - The model takes its exponent from a fit of the OTA's own .noise at the corner (0.864).
+     - model_noise row (model bench) at every corner
    * - R9
      - The MIM mismatch was taken as 0.47 % per unit instead of 0.047 %.
      - minor

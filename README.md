@@ -19,7 +19,7 @@ Lesvia is a microwatt, low-noise biopotential input channel for ECG and EEG elec
  ibias ─ lesvia_bias ─ OTA, SF, settle driver
 ```
 
-Every block is a hand-written SPICE subcircuit under `spice/` at transistor level on the kit's models, except `lesvia_caps.sp`, which `scripts/gen_caps.py` types out. Sizes come from the gm/ID, intrinsic gain and noise tables in `doc/tables/`, which `scripts/gmid_tables.py` derives from ngspice (`make tables`); the tables that set the input pair are plotted in `doc/gmid_input_pair.png`.
+Every block is a hand-written SPICE subcircuit under `spice/` at transistor level on the kit's models, except `lesvia_caps.sp`, which `scripts/gen_caps.py` types out, and `lesvia_testctl.sp`, which `flow/type_netlist.py` types from the decoder's routed netlist (the RTL is `rtl/lesvia_testctl.sv`). Sizes come from the gm/ID, intrinsic gain and noise tables in `doc/tables/`, which `scripts/gmid_tables.py` derives from ngspice (`make tables`); the tables that set the input pair are plotted in `doc/gmid_input_pair.png`.
 
 The core (`lesvia_core`: capacitor array, OTA, bias, both pseudo-resistors and the settle driver) is drawn by `layout/lesvia_core.py` with gdstk into `build/layout/lesvia_core.gds` (459.8 x 216.5 um in the `make layout` of 2026-12-25, `doc/lesvia_core_layout.png`); no GDS is committed. The load capacitor, the follower, the test switches and the decoder are not drawn yet and run as schematics.
 
@@ -28,20 +28,20 @@ The core (`lesvia_core`: capacitor array, OTA, bias, both pseudo-resistors and t
 `signoff`, the machine's sign-off command, is a tool this project needs: it judges every row of the specification from the project's benches and layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, with its reason.
 
 - `signoff/lesvia_core.toml` judges the drawn core: DRC in KLayout and Magic, LVS against the core's spice files, capacitance extraction, and the locked upper-corner row at slow_cold, on the whole channel with the extracted core. Its last run (2026-12-25) gave SIGNOFF PASS.
-- `signoff/lesvia.toml` judges the whole channel at the lock's five corners. The core in every bench is its extracted netlist; the other blocks are schematics with their junction areas. Its last run (2026-12-25) gave SIGNOFF OPEN: the model, logic and flow rows are not built yet.
+- `signoff/lesvia.toml` judges the whole channel at the lock's five corners. The core in every bench is its extracted netlist; the other blocks are schematics with their junction areas. Its last run (2026-12-25) met every row, with the stretch noise row printed as missed, and all three planted faults of the configuration were caught.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/lesvia.toml` (2026-12-25), with the worst value over the five corners of the lock (tt, slow_cold, fast_hot, sf_cold, fs_hot) unless a corner is named. They are figures of the channel with the extracted core and the other blocks on their schematics, except the rows marked schematic, whose benches instantiate blocks from their own files.
+`doc/datasheet.md` gives every row with its minimum, typical and maximum over the corners, its condition and its source, with the linearity, supply rejection, sequences and the model's parameters. All figures below come from one run of `signoff run signoff/lesvia.toml` (2026-12-25), with the worst value over the five corners of the lock (tt, slow_cold, fast_hot, sf_cold, fs_hot) unless a corner is named. They are figures of the channel with the extracted core and the other blocks on their schematics, except the rows marked schematic, whose benches instantiate blocks from their own files.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
 | midband gain | 39 to 41 dB | 39.73 dB | fs_hot | ac |
 | input-referred noise, 1 Hz to 1 kHz, pseudo-resistors counted | at most 5 uVrms | 3.08 uVrms (3.05 without the pseudo-resistors) | fast_hot | noise |
-| lower -3 dB corner | at most 1 Hz | 0.0020 Hz | fs_hot | ac |
+| lower -3 dB corner | at most 1 Hz | 0.0015 Hz | fs_hot | ac |
 | upper -3 dB corner, 1 pF load | at least 2 kHz | 4.39 kHz | fs_hot | ac |
 | CMRR at 50 Hz, 30 mismatch samples | at least 44 dB | 76.2 dB | tt, sample 19 | cmrr |
-| supply power | at most 12 uW | 10.31 uW | tt | power |
+| supply power | at most 12 uW | 10.30 uW | tt | power |
 | test-mode gain error | within 0.5 dB | -0.007 dB | fast_hot | testmode |
 | whole-channel transient gain | 39 to 41 dB | 39.67 dB | fs_hot | channel |
 | phase margin | at least 60 deg | 90.1 deg | fast_hot | loop |
@@ -54,13 +54,17 @@ All figures below come from one run of `signoff run signoff/lesvia.toml` (2026-1
 | output load at vo = 0.4 V and 1.1 V | 8.8 to 13.2 pF | 9.77 pF and 11.82 pF | fs_hot, sf_cold | block_cload |
 | noise with test_short high against normal mode | within 15 % | 0.31 % | fs_hot | noise |
 | out 10 ms after a settle pulse, against the no-step channel | within 10 mV | 0.08 mV | sf_cold | settle |
-| the same 1 s after the pulse | within 10 mV | 0.11 mV | sf_cold | settle |
-| step of out at release | within 20 mV | -0.89 mV | fast_hot | settle |
+| the same 1 s after the pulse | within 10 mV | 0.08 mV | sf_cold | settle |
+| step of out at release | within 20 mV | -0.91 mV | fast_hot | settle |
 | xp against vref with settle low, after the pulse | at most 50 mV | 1.86 mV | sf_cold | settle |
+| model's input-referred noise against the transistors | within 20 % | -2.9 % | fast_hot | model |
+| failed checks of the decoder's benches (RTL, and around the model) | none | 0 | | logic |
+| worst slack of the routed decoder, slow and fast with 5 % derate | at least 0 ns | 0.621 ns | slow | flow |
+| routing violations of the decoder | none | 0 | | flow |
 
 The drawn core's own run (`signoff run signoff/lesvia_core.toml`, 2026-12-25) gives SIGNOFF PASS, with an upper corner of 4.72 kHz at slow_cold on the extracted core.
 
-The stretch noise row (3 uVrms) is missed at fast_hot (3.08 uVrms) and fs_hot (3.08 uVrms) and met at the other corners (2.96 to 2.99 uVrms), and the stretch lower-corner row (0.5 Hz) is met. `doc/design_notes.md` records an attempt that met the stretch noise row and why it was not kept. The model, logic and flow rows have no bench yet and stand in `signoff/pending`.
+The stretch noise row (3 uVrms) is missed at fast_hot (3.08 uVrms) and fs_hot (3.08 uVrms) and met at the other corners (2.96 to 2.99 uVrms), and the stretch lower-corner row (0.5 Hz) is met. `doc/design_notes.md` records an attempt that met the stretch noise row and why it was not kept.
 
 The noise figure runs on the channel with the extracted core. ngspice gives the kit's junctions no noise, so the noise bench adds the pseudo-resistors' own noise: a copy of each stack (schematic) at the operating point's levels gives its admittance Y(f), a probe on xp and on xn gives the transimpedance Z(f) to out, and 4kT Re(Y) |Z|^2 over 1 Hz to 1 kHz is added to the .noise result. The bench prints the figure with and without it and fails when xp or xn cannot be reached; the row is judged on the sum.
 
@@ -94,9 +98,9 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 | `make run` | installs the Python packages, draws the core and runs the whole channel at the typical corner (channel, ac, noise, power, testmode and loop benches), printing their figures |
 | `make test` | installs the Python packages, runs the project's own tests (pytest), draws the core, and runs `signoff run signoff/lesvia_core.toml` and then `signoff run signoff/lesvia.toml` over all five corners |
 
-`.ci/run` calls `make test`. `make run CORNER=fs_hot` runs another corner. The machine must have ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and the `signoff` command.
+`.ci/run` calls `make test`. `make run CORNER=fs_hot` runs another corner. The machine must have ngspice, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow), the SKY130 kit under `$PDK_ROOT` and the `signoff` command.
 
-Other targets, outside CI: `make layout` draws the core, `make tables` regenerates the device tables and the plot, `make caps` retypes the capacitor array, `make powerup` records the output settling after a supply ramp at tt and fs_hot, `make noise-breakdown` prints the table above, and `make crossings` runs each block's shortest bench at the crossings of the ranges (ss and sf at 70 C, ff and fs at 0 C, the passives' high and low corners against the opposite transistor corner), 300 mismatch samples of the cmrr bench at tt, and the settle bench with the xn stack's junctions 10 % larger. `doc/design_notes.md` records its results.
+`make test` also compiles the model (`make model`), takes the decoder through the flow (`make flow`) and retypes its routed netlist for the rebuilt check. Other targets, outside CI: `make logic` runs the decoder's benches alone, `make model-records` records 100 s of the model's output noise and its spectrum at tt, `make model-plot` draws the noise density of the transistors and the model, `make linearity` and `make psrr` record distortion and supply rejection, `make layout` draws the core, `make tables` regenerates the device tables and the plot, `make caps` retypes the capacitor array, `make powerup` records the output settling after a supply ramp at tt and fs_hot, `make noise-breakdown` prints the table above, and `make crossings` runs each block's shortest bench at the crossings of the ranges (ss and sf at 70 C, ff and fs at 0 C, the passives' high and low corners against the opposite transistor corner), 300 mismatch samples of the cmrr bench at tt, and the settle bench with the xn stack's junctions 10 % larger. `doc/design_notes.md` records its results.
 
 ## Ports
 
@@ -126,8 +130,10 @@ The core's own ports add vo (OTA output) and vfb (feedback end), which the chann
 |---|---|
 | `spice/` | one subcircuit a file |
 | `benches/` | ngspice decks, named as the lock names them, and block benches |
-| `scripts/` | table generator, capacitor generator, bench measurements, noise breakdown, crossings |
+| `scripts/` | table generator, capacitor generator, bench measurements, noise breakdown, crossings, model bench and records, datasheet table and plots |
+| `model/` | the Verilog-A model of the channel |
+| `rtl/`, `tb/`, `flow/` | the decoder's RTL, its benches, and its OpenROAD flow with the netlist typer |
 | `layout/` | the gdstk script of the core and its plot |
 | `signoff/` | configurations, the copies of the locked limits, and `pending` |
-| `doc/` | design notes, design review table, device tables and plots |
+| `doc/` | datasheet, design notes, design review table, device tables and plots |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` and planted-bug patches in `tests/faults/` |

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut of the channel: what failed, its cause and the fix. Figures name the bench and corner that gave them; all are from the schematic.
+Each entry is a failure met while building the channel (what failed, its cause and the fix) or the record of a run outside CI. Figures name the bench, corner and run that gave them. The early entries are from the schematic; from the layout of the core on, the channel benches run on the extracted core.
 
 ## Bias reference on a separate port
 
@@ -185,3 +185,50 @@ The first crossings run (`make crossings`, 2026-12-25) missed both recovery rows
 | settle, xn stack junctions 10 % larger: xp offset | 1.57 mV | sf_cold |
 
 The lopsided stack moves the recovery by under 0.1 mV at every corner, so the stacks' junction mismatch is far inside the settle rows. With the trapezoidal rule the same lopsided run had given 0.53 mV at fs_hot, and the crossing ss, 0 C, passives low 0.54 mV, both from the same ringing.
+
+## Port buffers of the decoder
+
+The stock flow buffered every port of lesvia_testctl with the delay cell clkdlybuf4s15_1, which spent most of the 2 ns that the tester constraints leave the decoder. `flow/config.mk` names sky130_fd_sc_hd__buf_2 for the port buffers. A die smaller than the 27 um pitch of the met4 and met5 straps left the power grid without a strap over the core, so the die is 50 x 50 um. With both, `make flow` gives a worst slack of 0.621 ns (setup of short at the slow corner, ss 100 C 1.60 V, with the 5 % derate) and a worst hold slack of 1.258 ns, with no routing violation.
+
+## Unknown outputs in Icarus
+
+Icarus 13 returned 1 from `$isunknown` on a concatenation of variables whose bits were all known, so the reset test failed on a clean decoder. The reset test gathers the outputs on one wire first and tests that.
+
+## Decoder in d_cosim
+
+Three traps of d_cosim with Icarus were met in the co-simulation bench. At the operating point every output of the decoder reads 0, complements included, until Icarus's time-zero values arrive at the first time step, so an .ac run around the decoder would see wrong complements; the bench is a transient. When the file named in `sim_args` is missing, ngspice waits for ever, so `tb/run_logic.py` checks that iverilog wrote it before ngspice starts. When the Icarus bridge cannot be loaded, ngspice goes on with the gates at 0, so the wrapper prints a start-up line and the runner fails without it.
+
+## Lower corner of the model
+
+The model takes its lower corner from one stack alone at equilibrium, 1/(2 pi R Cf) with R = 2.56e15 ohm at tt, which gives 3.1e-4 Hz. The channel's own ac bench gives 4e-9 to 2e-8 Hz at tt, and two runs of the same deck gave 4.06e-9 and 2.16e-8 Hz (model bench, tt). The stacks' wells are not at equilibrium after the 80 ms settling transient that sets the operating point, which may explain it, but that was not confirmed. At the cold corners both figures are set by gmin and agree within 7 %. The model bench prints f_low_error_pct, and no row uses it. The noise, gain and upper corner agree (below).
+
+## Model against the transistors
+
+| corner | transistors (uVrms) | model (uVrms) | noise_error_pct | gain error (dB) | f_high error (%) |
+|---|---|---|---|---|---|
+| tt | 2.993 | 2.943 | -1.68 | -0.000 | +0.40 |
+| slow_cold | 2.952 | 2.921 | -1.06 | -0.045 | +1.28 |
+| fast_hot | 3.084 | 2.994 | -2.90 | +0.001 | +0.60 |
+| sf_cold | 2.949 | 2.920 | -0.97 | -0.046 | +1.28 |
+| fs_hot | 3.078 | 2.992 | -2.80 | +0.002 | +0.50 |
+
+These come from `signoff sim signoff/lesvia.toml model` at each corner on the extracted core (2026-12-25); the signoff run of the configuration repeats them.
+
+The flicker exponent from the OTA's own .noise is 0.864 at every corner (an exponent of 1 would read the 1/f power about a third low). The stacks' noise, 0.05 % of the noise power at tt, is not in the model, so the model reads 1 to 3 % low.
+
+`make model-records` (2026-12-25, tt) ran a 100 s record of the model's output at 50 kHz from seeded PWL noise sources sized from its .noise densities (seed 20261). Its rms over 1 Hz to 1 kHz is 286.50 uV against 285.98 uV from .noise (+0.18 %), 2.948 uVrms input-referred, and 431.7 uV over the whole band. The record's spectrum lies within 0.1 dB of .noise from 10 Hz to 1 kHz, -0.22 dB at 10 kHz, and +0.01, -0.92 and -2.24 dB at 0.01, 0.1 and 1 Hz, where few periodogram bins fall. The output density is 584 uV/rtHz at 0.01 Hz, 61.6 uV/rtHz at 1 Hz, 29.8 uV/rtHz at 10 Hz, 5.03 uV/rtHz at 1 kHz and 1.43 uV/rtHz at 10 kHz.
+
+## Distortion and supply rejection
+
+`make linearity` and `make psrr` (2026-12-25, signoff sim, extracted core) drive a 100 Hz differential sine whose amplitude steps every 40 ms, and a 50 Hz tone on vdd. fs_hot distorts most of the five corners and sf_cold least; which device limits the swing at fs_hot was not separated.
+
+| input, peak differential | tt THD | fs_hot THD | slow_cold | fast_hot | sf_cold |
+|---|---|---|---|---|---|
+| 0.5 mV | 0.020 % | 0.045 % | 0.013 % | 0.030 % | 0.008 % |
+| 1 mV | 0.046 % | 0.12 % | 0.031 % | 0.071 % | 0.020 % |
+| 1.5 mV | 0.086 % | 0.36 % | 0.057 % | 0.16 % | 0.035 % |
+| 2 mV | 0.20 % | 1.33 % | 0.12 % | 0.47 % | 0.069 % |
+| 2.5 mV | 0.72 % | 3.19 % | 0.46 % | 1.59 % | 0.21 % |
+| 3 mV | 2.16 % | 5.12 % | 1.67 % | 3.36 % | 0.88 % |
+
+PSRR at 50 Hz is 74.6 dB at tt, 74.8 dB at slow_cold, 73.9 dB at fast_hot, 74.4 dB at sf_cold and 73.7 dB at fs_hot.

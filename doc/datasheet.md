@@ -1,0 +1,168 @@
+# Lesvia biopotential input channel
+
+Lesvia is one AC-coupled, low-noise input channel for ECG and EEG electrodes on SKY130, delivered as a hard block. It amplifies the difference of two electrode voltages by 40 dB over a band from below 1 Hz to above 2 kHz, with an input-referred noise near 3 uVrms over 1 Hz to 1 kHz on about 10 uW, and drives the 1 pF input of the converter that follows. Three static pins let a production tester read the noise floor and the gain without electrodes, and bring the channel back within milliseconds after an electrode event. There is no trim, and every figure below is untrimmed.
+
+## Block diagram
+
+```
+           Cin_p 100 u                     Cf_p 1 u || PR_p(g)
+ in_p ──┬────||─────────────┬─ xp ─────────────||──────────────── vref
+        Ssp(vref)           ├─ Ctd 1 u ─ vref
+                            │      ┌─────┐
+                            └──────┤+    │
+                                   │ OTA ├── vo ──┬── SF ── out ── 1 pF (converter)
+                            ┌──────┤-    │        ├── C_L
+           Cin_n 100 u      │      └─────┘        │
+ in_n ──┬────||─────────────┼─ xn ─────||─────────┘
+        Ssn(vref)           │      Cf_n 1 u || PR_n(g)
+ test_in ─ Sti ─┬─ Ct 1 u ──┘
+ vref ──── Str ─┘
+ test_short, test_inject, settle ─ lesvia_testctl ─ switch gates, lesvia_settle ─ g
+ ibias ─ lesvia_bias ─ OTA, SF, settle driver
+```
+
+Each input sees 100 MIM units of 200 fF (Cin, 20 pF), and the feedback capacitor Cf is one unit, so the midband gain is Cin/Cf = 100 (40 dB). The OTA is a folded cascode with a wide, long PMOS input pair in weak inversion and long NMOS fold sinks, which hold the thermal floor and the 1/f noise down. Stacked PMOS pseudo-resistors (PR) across each Cf set the lower corner far below 1 Hz, an 11 pF load C_L at the OTA output sets the upper corner near 4.5 kHz, and a PMOS source follower (SF) drives out. The pseudo-resistors' gates share one line g, which the settle driver holds at vdd in normal operation.
+
+## Pins
+
+| pin | type | description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+| in_p, in_n | analog input | electrodes, at any DC level between the rails |
+| vref | analog input | common-mode reference, 0.7 V, from the system |
+| ibias | analog input | 250 nA sunk from the block by the system |
+| out | analog output | follower output, loaded by the 1 pF converter input |
+| test_short | digital input | high: both inputs shorted to vref; weak pull-down |
+| test_inject | digital input | high: inputs shorted and test_in reaches Ct; weak pull-down |
+| test_in | analog input | the tester's step, held at vref outside the step test |
+| settle | digital input | high: both pseudo-resistors conduct and the floating nodes return to vref; weak pull-down |
+
+The three digital pins are static. An open pin reads as low, because each carries a pull-down of about 10 nA while it is high.
+
+## Operating modes
+
+| test_short | test_inject | settle | mode |
+|---|---|---|---|
+| 0 | 0 | 0 | normal: out = vref + offset + 100 (in_p - in_n) in band |
+| 1 | 0 | 0 | noise floor: inputs shorted to vref, out carries the channel's own noise |
+| x | 1 | 0 | step test: inputs shorted, out moves by -Ct/Cf = -1 (0 dB) times the step on test_in |
+| x | x | 1 | settle: the lower corner rises to kilohertz and every stored charge on Cf and the floating nodes drains |
+
+The decoder gives short = test_short or test_inject, inject = test_inject, and buffers settle. In the step test the designed gain is the normal gain scaled by Ct/Cin = 1/100. The measured gain of a 20 mV step is -0.968 to -0.972 over the five corners (bench channel), 0.26 dB below 0 dB because the normal gain itself is 39.7 dB, and the test-mode gain matches the scaled normal gain within 0.007 dB (bench testmode).
+
+## Electrical characteristics
+
+Over the five corners of the table below unless a condition says otherwise, vref = 0.7 V, ibias = 250 nA, out loaded with 1 pF. Figures come from the signoff run of `signoff/lesvia.toml` of 2026-12-25, with the drawn core extracted (capacitance only) inside the channel, and the load capacitor, follower, test switches and decoder on their schematics, except the rows marked schematic block, whose benches hold one block from its own file. The table is typed by `scripts/datasheet_table.py` from that run's values.
+
+| corner | process | vdd (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 | 27 | typical |
+| slow_cold | ss | 1.62 | 0 | high |
+| fast_hot | ff | 1.98 | 70 | low |
+| sf_cold | sf | 1.62 | 0 | high |
+| fs_hot | fs | 1.62 | 70 | low |
+
+| parameter | condition | min | typ (tt) | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| midband gain | peak of the .ac response, in_p - in_n to out | 39.73 | 39.75 | 39.8 | dB | 39 to 41 | extracted core in the channel |
+| lower -3 dB corner | settle low; cold corners at gmin 1e-14 S give an upper bound | 1.666e-08 | 1.666e-08 | 0.001477 | Hz | at most 1 | extracted core in the channel |
+| upper -3 dB corner | 1 pF converter load | 4389 | 4624 | 4723 | Hz | at least 2000 | extracted core in the channel |
+| input-referred noise, 1 Hz to 1 kHz | inputs at vref through 100 ohm, pseudo-resistors' noise counted | 2.959 | 2.993 | 3.084 | uVrms | at most 5 | extracted core in the channel |
+| noise with test_short high against normal mode | input pins open | 0.07188 | 0.09694 | 0.3137 | % | -15 to 15 | extracted core in the channel |
+| CMRR at 50 Hz | 30 fixed-seed mismatch samples at tt, MIM mismatch included | 76.18 | 77.92 (median) | 79.46 | dB | at least 44 | extracted core in the channel |
+| supply power | vdd 1.8 V, reference current included | 10.3 | 10.3 | 10.3 | uW | at most 12 | extracted core in the channel |
+| test-mode gain error | test_inject high, against the normal gain times Ct/Cin | -0.007103 | -0.006232 | -0.005403 | dB | -0.5 to 0.5 | extracted core in the channel |
+| transient gain | 1 mV differential sine at 500 Hz with the test sequence | 39.67 | 39.7 | 39.71 | dB | 39 to 41 | extracted core in the channel |
+| phase margin | loop broken between vo and vfb | 90.1 | 90.17 | 90.3 | deg | at least 60 | extracted core in the channel |
+| loop gain at 10 Hz | loop broken between vo and vfb | 41.58 | 43.35 | 43.45 | dB | at least 30 | extracted core in the channel |
+| phase margin with settle high | loop broken between vo and vfb | 21.02 | 32.65 | 38.72 | deg | at least 20 | extracted core in the channel |
+| out 10 ms after a 20 ms settle pulse | worst of a 300 mV differential and 0.5 V common steps | 0 | 0 | 0.08 | mV | -10 to 10 | extracted core in the channel |
+| out 1 s after the settle pulse | the same steps | -0.0079 | 0.002 | 0.083 | mV | -10 to 10 | extracted core in the channel |
+| step of out at the release of settle | worst of four channels | -0.9103 | -0.858 | -0.7485 | mV | -20 to 20 | extracted core in the channel |
+| xp against vref after the pulse | settle low, the second after release | 0.03049 | 0.03049 | 1.86 | mV | at most 50 | extracted core in the channel |
+| OTA open-loop gain at 10 Hz | with its bias, load and follower | 79.19 | 80.53 | 80.68 | dB | at least 76 | schematic block |
+| pseudo-resistance of one stack | ends at vref, gate at vdd | 2.685e+13 | 2.465e+15 | 2.465e+15 | ohm | at least 2.5e+12 | schematic block |
+| smallest Vds less Vdsat | signal-path devices of the OTA and follower | 54.6 | 65.24 | 71.77 | mV | at least 0 | schematic block |
+| pull-down current of a test pin | pin held at vdd (test_short, test_inject and settle alike) | 9.578 | 10.15 | 10.78 | nA | 5 to 20 | schematic block |
+| output load at vo = 0.4 V |  | 9.768 | 10.27 | 10.51 | pF | 8.8 to 13.2 | schematic block |
+| output load at vo = 1.1 V |  | 11.62 | 11.74 | 11.82 | pF | 8.8 to 13.2 | schematic block |
+| model noise against the transistors | input-referred, 1 Hz to 1 kHz, same corner | -2.899 | -1.678 | -0.968 | % | -20 to 20 | model |
+
+The upper corner on the extracted core at slow_cold, judged by `signoff/lesvia_core.toml` with DRC, LVS and extraction of the drawn core, is 4723 Hz (run of 2026-12-25).
+
+The noise row includes the pseudo-resistors' own noise, which ngspice leaves out because the kit's junctions are silent. The bench adds 4kT Re(Y) of each stack through the transimpedance from xp and xn to out. Without it the noise is 3.05 uVrms at its worst corner.
+
+At 0 C ngspice finds no operating point with the kit's junction model below a gmin of 1e-14 S, so slow_cold and sf_cold run at 1e-14 S, which shunts the pseudo-resistors. Their lower corner is therefore an upper bound.
+
+## Linearity and supply rejection
+
+The output follows the input within 0.1 % THD up to 1 mV peak differential at every corner, and the gain of a 100 Hz sine falls by under 0.05 dB up to 1.5 mV. fs_hot distorts most and sets the linear range, which ends near 1.9 mV peak differential (out swinging about 190 mV) for 1 % THD. The figures come from `make linearity` and one run at each of the other corners (bench linearity, extracted core, 2026-12-25), with the harmonics up to the fifth fitted over the last two periods of each 40 ms step.
+
+| input, peak differential | THD at tt | THD at fs_hot | gain at fs_hot |
+|---|---|---|---|
+| 0.5 mV | 0.020 % | 0.045 % | 39.73 dB |
+| 1 mV | 0.046 % | 0.12 % | 39.72 dB |
+| 1.5 mV | 0.086 % | 0.36 % | 39.70 dB |
+| 2 mV | 0.20 % | 1.33 % | 39.62 dB |
+| 2.5 mV | 0.72 % | 3.19 % | 39.45 dB |
+| 3 mV | 2.16 % | 5.12 % | 39.25 dB |
+
+The other corners distort less than fs_hot at every amplitude (`doc/design_notes.md`, Distortion and supply rejection).
+
+The supply rejection at 50 Hz, the differential gain over the gain from vdd to out, is 73.7 dB at fs_hot, 73.9 dB at fast_hot, 74.4 dB at sf_cold, 74.6 dB at tt and 74.8 dB at slow_cold (`make psrr`, bench psrr, extracted core, 2026-12-25). vref and ibias are ideal in that bench, so their own noise and ripple are not counted.
+
+## Typical curves
+
+![gain against frequency at the five corners](gain_corners.png)
+
+![input-referred noise density, transistors and model, tt](model_noise_density.png)
+
+![out around a settle pulse after electrode steps, fs_hot](settle_waveforms.png)
+
+## Sequences
+
+Power-up. Raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Out comes within 50 mV of its operating point 88 us after a 10 us supply ramp at tt and 85 us at fs_hot (`make powerup`), but xp and xn start wherever the ramp leaves them and, without the pulse, return through the pseudo-resistors over minutes.
+
+Electrode events. After lead-on, a motion step or any input common step, and after every change of the test pins, apply a settle pulse of 20 ms. Out is then within 0.1 mV of its settled level 10 ms after release, and the release itself steps out by under 1 mV (rows above).
+
+Noise floor test. With the inputs idle, raise test_short, apply a settle pulse, and read out. The noise with the input pins open agrees with the normal-mode noise within 0.4 % at every corner (row above).
+
+Step test. Hold test_in at vref, raise test_inject, apply a settle pulse, then step test_in. Out moves by -1 times the step in band. Return test_in to vref before test_inject falls, because a step left on Ct when the mode changes decays only through the pseudo-resistor, for seconds at 70 C and hours when cold.
+
+## Behavioural model
+
+`model/lesvia_channel.va` is a continuous-time Verilog-A model, compiled with OpenVAF, with the channel's pins (in_p, in_n, vref, test_in) and the decoder's outputs (short, inject, settle) as inputs. It carries the midband gain, both corners as first-order poles, the step-test gain, and the input-referred white and 1/f noise densities with the flicker exponent. The model bench takes every parameter from block simulations at the corner (the OTA alone for its noise and transconductance, one stack alone for its resistance, the capacitors from the extracted core) and compares the model's input-referred noise with the transistors'.
+
+| parameter | meaning | tt value | taken from |
+|---|---|---|---|
+| gain | midband gain, out over in_p - in_n | 97.19 | Cin/Cf of the extracted core, times the closed-loop factor from the OTA's open-loop gain and beta, times the follower's gain |
+| test_gain | gain magnitude from test_in in the step test | 0.971 | Ct/Cf with the same factors |
+| f_low | lower corner, settle low | 3.1e-4 Hz | one stack's resistance (2.56e15 ohm) with Cf |
+| f_low_settle | lower corner, settle high | 15.5 kHz | one stack's on resistance (5.1e7 ohm) with Cf |
+| f_high | upper corner | 4687 Hz | where the OTA's open-loop gain into its load (C_L, the feedback network, the follower and 1 pF) falls to 1/beta |
+| vn_white | input-referred white noise density | 1.03e-15 V2/Hz | OTA .noise, times the noise gain 1.045 |
+| vn_flicker | input-referred 1/f density at 1 Hz | 6.71e-13 V2/Hz | OTA .noise, times the noise gain |
+| af | flicker exponent | 0.864 | fit of the OTA's .noise over 1 Hz to 1 kHz |
+| vout_offset | out less vref at rest | 0.374 V | the OTA and follower alone |
+| vth | threshold of short, inject and settle | 0.9 V | fixed |
+
+The model's input-referred noise is 1.0 to 2.9 % below the transistors' at the five corners (row model_noise above), its midband gain within 0.05 dB and its upper corner within 1.3 %. The stacks' own noise, under 1 % of the noise power, is not in the model. Its lower corner is the equilibrium figure of one stack and does not reproduce the channel's, which lies far lower at tt and is an upper bound when cold (`doc/design_notes.md`, Lower corner of the model). A 100 s record of the model's output noise matches its .noise within 0.2 % over 1 Hz to 1 kHz (`make model-records`, tt).
+
+## Test logic
+
+The decoder `lesvia_testctl` is written in SystemVerilog (`rtl/lesvia_testctl.sv`), synthesised and routed by the kit's stock OpenROAD flow (sky130hd), and the routed netlist is typed back into `spice/lesvia_testctl.sp`, so the transistor channel runs the routed logic.
+
+The decoder is combinational and timed against a 10 ns virtual tester clock with 4 ns input and output delays, a buf_2 driver on each pin and 100 fF on each output. Over the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate, the routed block has a worst slack of 0.621 ns and no routing violation (bench flow). Its testbench drives every pin combination from every other and a power-up with open pins and pull-downs, with no failure, and one ngspice run with the RTL in d_cosim drives the Verilog-A model through the four modes and checks the gain of each (bench logic). Both are from the signoff run of 2026-12-25.
+
+## Layout
+
+The core (capacitor array, OTA, bias, both pseudo-resistors and the settle driver) measures 459.8 x 216.5 um. The capacitor array is common-centroid with a ring of dummy units, and the input pair is interdigitated. The load capacitor, follower, test switches and decoder are not drawn yet.
+
+![the drawn core](lesvia_core_layout.png)
+
+## Figures not met
+
+Every row of the specification is met. The stretch noise row (3 uVrms) is missed at fast_hot (3.084 uVrms) and fs_hot (3.078 uVrms) and met at the other three corners, with the pseudo-resistors' noise counted. The stretch lower-corner row (0.5 Hz) is met. The attempts made on the noise stretch row are recorded in `doc/design_notes.md`.
+
+At the cold corners the lower corner is an upper bound, because ngspice needs a gmin of 1e-14 S there. The load capacitor, follower, test switches and decoder are simulated on their schematics, because they are not drawn yet.
