@@ -20,13 +20,13 @@ The channel plan was reviewed against the specification before design work began
    * - R2
      - Flicker noise integrated as ln 1000 instead of with the kit's exponents, and the fold sinks left out, put the noise at or over 5 uVrms at 70 C.
      - serious
-     - Input pair of 300 um2 of gate each, sized from the noise tables; sinks as long series stacks. The sinks' gm is 0.45 of the pair's rather than a fifth, for output headroom.
-     - noise bench at every corner (3.03 uVrms worst); per-device breakdown at tt and fs_hot in the README
+     - Input pair of 300 um2 of gate each, sized from the noise tables, later doubled to 600 um2 for the stretch row; sinks as long series stacks. The sinks' gm is 0.45 of the pair's rather than a fifth, for output headroom.
+     - noise bench at every corner (2.70 uVrms worst, signoff run of 2026-12-25); per-device breakdown at tt and fs_hot in the README
    * - R3
      - At 1.62 V and 0 C the lvt pair's sources sit near 1.4 V, so a cascoded tail and a follower above vref = 0.75 V run out of room.
      - serious
      - Pair well tied to its sources, vref = 0.7 V, a single-level tail, a wide lvt follower in weak inversion, pseudo-resistor in pfet_01v8.
-     - headroom row (block_bias, 55 mV worst) at every corner
+     - headroom row (block_bias, 54.9 mV worst, signoff run of 2026-12-25) at every corner
    * - R4
      - A mode change leaves a step on Cf that decays only through the pseudo-resistor, for seconds at 70 C and hours when cold.
      - serious
@@ -41,7 +41,7 @@ The channel plan was reviewed against the specification before design work began
      - A 70 dB OTA leaves a loop gain of 29.5 dB, under the 30 dB row.
      - minor
      - OTA of at least 76 dB at 10 Hz at every corner.
-     - ota_gain row (block_ota, 79.2 dB worst); loop bench
+     - ota_gain row (block_ota, 78.9 dB worst, signoff run of 2026-12-25); loop bench
    * - R7
      - A single voltage injection at vo reads the loop wrong, because the cascode output impedance is a hundred times that of C_L.
      - minor
@@ -56,7 +56,7 @@ The channel plan was reviewed against the specification before design work began
      - The MIM mismatch was taken as 0.47 % per unit instead of 0.047 %.
      - minor
      - Figure corrected; no design change.
-     - cmrr bench, 30 samples (92 dB worst)
+     - cmrr bench, 30 samples (86.5 dB worst, signoff run of 2026-12-25)
    * - R10
      - Corners, mismatch and the drawn core together are larger than one piece of work.
      - minor
@@ -71,12 +71,12 @@ The channel plan was reviewed against the specification before design work began
      - If the input shorts never close, the noise bench still passes because it ties the inputs to vref itself, and the tester with open pins reads the OTA noise 16 times low.
      - serious
      - The noise bench runs a second time with test_short high and the input pins open, and fails unless the two input-referred figures agree within 15 %.
-     - short_noise row (noise bench, 0.3 % worst) at every corner
+     - short_noise row (noise bench, 0.41 % worst, signoff run of 2026-12-25) at every corner
    * - S3
      - No configuration of kind analog holds the drawn core to DRC, LVS and an extracted f_high, so a core with an LVS mismatch or an extracted f_high under 2 kHz would pass the models table.
      - serious
      - signoff/lesvia_core.toml, of kind analog, with DRC in both decks, LVS, extraction and f_high at slow_cold on the extracted core inside the channel with its 1 pF load.
-     - signoff run of signoff/lesvia_core.toml (4723 Hz); planted fault layout_centre_order (LVS)
+     - signoff run of signoff/lesvia_core.toml (4804 Hz, 2026-12-25); planted fault layout_centre_order (LVS)
    * - F1
      - A 300 mV differential electrode step leaves out at a rail for over 5 s at tt and fs_hot, because xp settles with R (Cin + Cf), and a 0.5 V common step turns the OTA off at sf_cold. Every row passed, because every bench started from the operating point.
      - blocker
@@ -111,7 +111,7 @@ The channel plan was reviewed against the specification before design work began
      - With their gates low, narrow pfet_01v8 stacks conduct too weakly with the source at vref (200 Mohm at tt, 2.4 Gohm at sf_cold), so no pulse of 20 ms settles xp.
      - blocker
      - Stacks in pfet_01v8_lvt at l=0.5 with the same junction areas, and g_on from a replica with about 10 nA, the same for both stacks. R_on is 2.0e7 to 6.4e7 ohm over the corners.
-     - settle bench; settle-mode phase margin row (21.0 deg worst, fs_hot, signoff run of 2026-12-25)
+     - settle bench; settle-mode phase margin row (20.9 deg worst, fs_hot, signoff run of 2026-12-25)
    * - C5
      - At release each gate pumps its channel and accumulation charge into the wells, which drains into xp and xn over seconds. The two sides cancel only as well as the stacks match, and the kit's mismatch varies neither junction nor gate area.
      - serious

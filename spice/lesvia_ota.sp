@@ -22,10 +22,10 @@ xmt15 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xmt16 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, well tied to the sources
-* 300 um2 of gate each for the 1/f floor, from k*w*l of 5.7e-11 V2um2 and ef 0.88
-* 2 uA at w=150 l=2 is 13 nA/um: gm/id 18.5 at 27 C and 17.5 at 70 C, so gm is 35 to 37 uS
-xmp1 fa inp tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.6 ps=300.6
-xmp2 fb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.6 ps=300.6
+* 600 um2 of gate each, twice the first cut, halves the pair's 1/f power and keeps the channel under 3 uVrms at the hot corners
+* 2 uA at w=300 l=2 is 6.7 nA/um: gm/id 19.5 at 27 C and 18.2 at 70 C, so gm is 36 to 39 uS
+xmp1 fa inp tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=2 ad=87 as=87 pd=600.6 ps=600.6
+xmp2 fb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=2 ad=87 as=87 pd=600.6 ps=600.6
 
 * fold sinks
 * nine copies of the reference stack give 2.25 uA; a stack of four l=11 acts as one l=44 device

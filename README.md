@@ -28,7 +28,7 @@ The core (`lesvia_core`: capacitor array, OTA, bias, both pseudo-resistors and t
 `signoff`, the machine's sign-off command, is a tool this project needs: it judges every row of the specification from the project's benches and layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, with its reason.
 
 - `signoff/lesvia_core.toml` judges the drawn core: DRC in KLayout and Magic, LVS against the core's spice files, capacitance extraction, and the locked upper-corner row at slow_cold, on the whole channel with the extracted core. Its last run (2026-12-25) gave SIGNOFF PASS.
-- `signoff/lesvia.toml` judges the whole channel at the lock's five corners. The core in every bench is its extracted netlist; the other blocks are schematics with their junction areas. Its last run (2026-12-25) met every row, with the stretch noise row printed as missed, and all three planted faults of the configuration were caught.
+- `signoff/lesvia.toml` judges the whole channel at the lock's five corners. The core in every bench is its extracted netlist; the other blocks are schematics with their junction areas. Its last run (2026-12-25) gave SIGNOFF PASS: every row met, both stretch rows too, and all three planted faults of the configuration caught.
 
 ## Results
 
@@ -36,35 +36,35 @@ The core (`lesvia_core`: capacitor array, OTA, bias, both pseudo-resistors and t
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| midband gain | 39 to 41 dB | 39.73 dB | fs_hot | ac |
-| input-referred noise, 1 Hz to 1 kHz, pseudo-resistors counted | at most 5 uVrms | 3.08 uVrms (3.05 without the pseudo-resistors) | fast_hot | noise |
+| midband gain | 39 to 41 dB | 39.72 dB | fs_hot | ac |
+| input-referred noise, 1 Hz to 1 kHz, pseudo-resistors counted | at most 5 uVrms (stretch 3 uVrms) | 2.70 uVrms (2.67 without the pseudo-resistors) | fs_hot | noise |
 | lower -3 dB corner | at most 1 Hz | 0.0015 Hz | fs_hot | ac |
-| upper -3 dB corner, 1 pF load | at least 2 kHz | 4.39 kHz | fs_hot | ac |
-| CMRR at 50 Hz, 30 mismatch samples | at least 44 dB | 76.2 dB | tt, sample 19 | cmrr |
+| upper -3 dB corner, 1 pF load | at least 2 kHz | 4.42 kHz | fs_hot | ac |
+| CMRR at 50 Hz, 30 mismatch samples | at least 44 dB | 86.5 dB | tt, sample 27 | cmrr |
 | supply power | at most 12 uW | 10.30 uW | tt | power |
-| test-mode gain error | within 0.5 dB | -0.007 dB | fast_hot | testmode |
-| whole-channel transient gain | 39 to 41 dB | 39.67 dB | fs_hot | channel |
+| test-mode gain error | within 0.5 dB | -0.008 dB | fast_hot | testmode |
+| whole-channel transient gain | 39 to 41 dB | 39.66 dB | fs_hot | channel |
 | phase margin | at least 60 deg | 90.1 deg | fast_hot | loop |
-| loop gain at 10 Hz | at least 30 dB | 41.6 dB | fs_hot | loop |
-| phase margin with settle high | at least 20 deg | 21.0 deg | fs_hot | loop |
-| OTA open-loop gain at 10 Hz (schematic) | at least 76 dB | 79.2 dB | fs_hot | block_ota |
+| loop gain at 10 Hz | at least 30 dB | 40.4 dB | fs_hot | loop |
+| phase margin with settle high | at least 20 deg | 20.9 deg | fs_hot | loop |
+| OTA open-loop gain at 10 Hz (schematic) | at least 76 dB | 78.9 dB | fs_hot | block_ota |
 | pseudo-resistance of one stack at vref, gates at vdd (schematic) | at least 2.5e12 ohm | 2.7e13 ohm | fs_hot | block_pseudores |
-| smallest headroom, Vds less Vdsat (schematic) | at least 0 mV | 54.6 mV | fast_hot | block_bias |
+| smallest headroom, Vds less Vdsat (schematic) | at least 0 mV | 54.9 mV | fast_hot | block_bias |
 | pull-down of test_short, test_inject and settle | 5 to 20 nA | 9.58 to 10.78 nA | slow_cold, fast_hot | block_testsw |
 | output load at vo = 0.4 V and 1.1 V | 8.8 to 13.2 pF | 9.77 pF and 11.82 pF | fs_hot, sf_cold | block_cload |
-| noise with test_short high against normal mode | within 15 % | 0.31 % | fs_hot | noise |
+| noise with test_short high against normal mode | within 15 % | 0.41 % | fs_hot | noise |
 | out 10 ms after a settle pulse, against the no-step channel | within 10 mV | 0.08 mV | sf_cold | settle |
 | the same 1 s after the pulse | within 10 mV | 0.08 mV | sf_cold | settle |
 | step of out at release | within 20 mV | -0.91 mV | fast_hot | settle |
-| xp against vref with settle low, after the pulse | at most 50 mV | 1.86 mV | sf_cold | settle |
-| model's input-referred noise against the transistors | within 20 % | -2.9 % | fast_hot | model |
+| xp against vref with settle low, after the pulse | at most 50 mV | 1.87 mV | sf_cold | settle |
+| model's input-referred noise against the transistors | within 20 % | -4.7 % | fast_hot | model |
 | failed checks of the decoder's benches (RTL, and around the model) | none | 0 | | logic |
 | worst slack of the routed decoder, slow and fast with 5 % derate | at least 0 ns | 0.621 ns | slow | flow |
 | routing violations of the decoder | none | 0 | | flow |
 
-The drawn core's own run (`signoff run signoff/lesvia_core.toml`, 2026-12-25) gives SIGNOFF PASS, with an upper corner of 4.72 kHz at slow_cold on the extracted core.
+The drawn core's own run (`signoff run signoff/lesvia_core.toml`, 2026-12-25) gives SIGNOFF PASS, with an upper corner of 4.80 kHz at slow_cold on the extracted core.
 
-The stretch noise row (3 uVrms) is missed at fast_hot (3.08 uVrms) and fs_hot (3.08 uVrms) and met at the other corners (2.96 to 2.99 uVrms), and the stretch lower-corner row (0.5 Hz) is met. `doc/design_notes.md` records an attempt that met the stretch noise row and why it was not kept.
+Both stretch rows are met: the noise is at most 2.70 uVrms against 3 uVrms, and the lower corner at most 0.0015 Hz against 0.5 Hz. The noise row met its stretch figure once the input pair's gate area was doubled; `doc/design_notes.md` records the three attempts on it and why two were not kept.
 
 The noise figure runs on the channel with the extracted core. ngspice gives the kit's junctions no noise, so the noise bench adds the pseudo-resistors' own noise: a copy of each stack (schematic) at the operating point's levels gives its admittance Y(f), a probe on xp and on xn gives the transimpedance Z(f) to out, and 4kT Re(Y) |Z|^2 over 1 Hz to 1 kHz is added to the .noise result. The bench prints the figure with and without it and fails when xp or xn cannot be reached; the row is judged on the sum.
 
@@ -76,16 +76,16 @@ Input-referred noise over 1 Hz to 1 kHz from the `.noise` contributions of each 
 
 | devices | tt (uVrms) | fs_hot (uVrms) |
 |---|---|---|
-| input pair | 2.28 | 2.30 |
-| fold sinks | 1.88 | 1.93 |
+| fold sinks | 1.83 | 1.90 |
+| input pair | 1.74 | 1.80 |
 | PMOS mirror load | 0.26 | 0.27 |
-| NMOS cascodes | 0.14 | 0.15 |
+| NMOS cascodes | 0.15 | 0.17 |
 | bias | 0.09 | 0.09 |
 | follower | 0.09 | 0.09 |
 | PMOS cascodes | 0.02 | 0.02 |
-| total, without the pseudo-resistors | 2.97 | 3.02 |
+| total, without the pseudo-resistors | 2.55 | 2.64 |
 
-Flicker noise is 2.14 of the 2.28 uVrms of the pair and 1.77 of the 1.88 uVrms of the sinks at tt.
+Flicker noise is 1.58 of the 1.74 uVrms of the pair and 1.73 of the 1.83 uVrms of the sinks at tt. Before the input pair's gate area was doubled, the pair gave 2.28 uVrms at tt and the total was 2.97 uVrms.
 
 The kit's junctions carry no noise in ngspice, so the pseudo-resistors are missing from this table; the noise bench adds them (above).
 

@@ -1,6 +1,6 @@
 # Lesvia biopotential input channel
 
-Lesvia is one AC-coupled, low-noise input channel for ECG and EEG electrodes on SKY130, delivered as a hard block. It amplifies the difference of two electrode voltages by 40 dB over a band from below 1 Hz to above 2 kHz, with an input-referred noise near 3 uVrms over 1 Hz to 1 kHz on about 10 uW, and drives the 1 pF input of the converter that follows. Three static pins let a production tester read the noise floor and the gain without electrodes, and bring the channel back within milliseconds after an electrode event. There is no trim, and every figure below is untrimmed.
+Lesvia is one AC-coupled, low-noise input channel for ECG and EEG electrodes on SKY130, delivered as a hard block. It amplifies the difference of two electrode voltages by 40 dB over a band from below 1 Hz to above 2 kHz, with an input-referred noise near 2.6 uVrms over 1 Hz to 1 kHz on about 10 uW, and drives the 1 pF input of the converter that follows. Three static pins let a production tester read the noise floor and the gain without electrodes, and bring the channel back within milliseconds after an electrode event. There is no trim, and every figure below is untrimmed.
 
 ## Block diagram
 
@@ -49,7 +49,7 @@ The three digital pins are static. An open pin reads as low, because each carrie
 | x | 1 | 0 | step test: inputs shorted, out moves by -Ct/Cf = -1 (0 dB) times the step on test_in |
 | x | x | 1 | settle: the lower corner rises to kilohertz and every stored charge on Cf and the floating nodes drains |
 
-The decoder gives short = test_short or test_inject, inject = test_inject, and buffers settle. In the step test the designed gain is the normal gain scaled by Ct/Cin = 1/100. The measured gain of a 20 mV step is -0.968 to -0.972 over the five corners (bench channel), 0.26 dB below 0 dB because the normal gain itself is 39.7 dB, and the test-mode gain matches the scaled normal gain within 0.007 dB (bench testmode).
+The decoder gives short = test_short or test_inject, inject = test_inject, and buffers settle. In the step test the designed gain is the normal gain scaled by Ct/Cin = 1/100. The measured gain of a 20 mV step is -0.967 to -0.971 over the five corners (bench channel), 0.26 dB below 0 dB because the normal gain itself is 39.7 dB, and the test-mode gain matches the scaled normal gain within 0.008 dB (bench testmode).
 
 ## Electrical characteristics
 
@@ -65,52 +65,52 @@ Over the five corners of the table below unless a condition says otherwise, vref
 
 | parameter | condition | min | typ (tt) | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| midband gain | peak of the .ac response, in_p - in_n to out | 39.73 | 39.75 | 39.8 | dB | 39 to 41 | extracted core in the channel |
-| lower -3 dB corner | settle low; cold corners at gmin 1e-14 S give an upper bound | 1.666e-08 | 1.666e-08 | 0.001477 | Hz | at most 1 | extracted core in the channel |
-| upper -3 dB corner | 1 pF converter load | 4389 | 4624 | 4723 | Hz | at least 2000 | extracted core in the channel |
-| input-referred noise, 1 Hz to 1 kHz | inputs at vref through 100 ohm, pseudo-resistors' noise counted | 2.959 | 2.993 | 3.084 | uVrms | at most 5 | extracted core in the channel |
-| noise with test_short high against normal mode | input pins open | 0.07188 | 0.09694 | 0.3137 | % | -15 to 15 | extracted core in the channel |
-| CMRR at 50 Hz | 30 fixed-seed mismatch samples at tt, MIM mismatch included | 76.18 | 77.92 (median) | 79.46 | dB | at least 44 | extracted core in the channel |
+| midband gain | peak of the .ac response, in_p - in_n to out | 39.72 | 39.75 | 39.8 | dB | 39 to 41 | extracted core in the channel |
+| lower -3 dB corner | settle low; cold corners at gmin 1e-14 S give an upper bound | 2.084e-08 | 2.084e-08 | 0.00147 | Hz | at most 1 | extracted core in the channel |
+| upper -3 dB corner | 1 pF converter load | 4418 | 4691 | 4804 | Hz | at least 2000 | extracted core in the channel |
+| input-referred noise, 1 Hz to 1 kHz | inputs at vref through 100 ohm, pseudo-resistors' noise counted | 2.518 | 2.577 | 2.697 | uVrms | at most 5 | extracted core in the channel |
+| noise with test_short high against normal mode | input pins open | 0.09483 | 0.1307 | 0.4094 | % | -15 to 15 | extracted core in the channel |
+| CMRR at 50 Hz | 30 fixed-seed mismatch samples at tt, MIM mismatch included | 86.52 | 91 (median) | 104.7 | dB | at least 44 | extracted core in the channel |
 | supply power | vdd 1.8 V, reference current included | 10.3 | 10.3 | 10.3 | uW | at most 12 | extracted core in the channel |
-| test-mode gain error | test_inject high, against the normal gain times Ct/Cin | -0.007103 | -0.006232 | -0.005403 | dB | -0.5 to 0.5 | extracted core in the channel |
-| transient gain | 1 mV differential sine at 500 Hz with the test sequence | 39.67 | 39.7 | 39.71 | dB | 39 to 41 | extracted core in the channel |
-| phase margin | loop broken between vo and vfb | 90.1 | 90.17 | 90.3 | deg | at least 60 | extracted core in the channel |
-| loop gain at 10 Hz | loop broken between vo and vfb | 41.58 | 43.35 | 43.45 | dB | at least 30 | extracted core in the channel |
-| phase margin with settle high | loop broken between vo and vfb | 21.02 | 32.65 | 38.72 | deg | at least 20 | extracted core in the channel |
-| out 10 ms after a 20 ms settle pulse | worst of a 300 mV differential and 0.5 V common steps | 0 | 0 | 0.08 | mV | -10 to 10 | extracted core in the channel |
-| out 1 s after the settle pulse | the same steps | -0.0079 | 0.002 | 0.083 | mV | -10 to 10 | extracted core in the channel |
-| step of out at the release of settle | worst of four channels | -0.9103 | -0.858 | -0.7485 | mV | -20 to 20 | extracted core in the channel |
-| xp against vref after the pulse | settle low, the second after release | 0.03049 | 0.03049 | 1.86 | mV | at most 50 | extracted core in the channel |
-| OTA open-loop gain at 10 Hz | with its bias, load and follower | 79.19 | 80.53 | 80.68 | dB | at least 76 | schematic block |
+| test-mode gain error | test_inject high, against the normal gain times Ct/Cin | -0.00776 | -0.006649 | -0.005869 | dB | -0.5 to 0.5 | extracted core in the channel |
+| transient gain | 1 mV differential sine at 500 Hz with the test sequence | 39.66 | 39.7 | 39.7 | dB | 39 to 41 | extracted core in the channel |
+| phase margin | loop broken between vo and vfb | 90.12 | 90.17 | 90.29 | deg | at least 60 | extracted core in the channel |
+| loop gain at 10 Hz | loop broken between vo and vfb | 40.42 | 42.54 | 42.77 | dB | at least 30 | extracted core in the channel |
+| phase margin with settle high | loop broken between vo and vfb | 20.88 | 32.74 | 38.94 | deg | at least 20 | extracted core in the channel |
+| out 10 ms after a 20 ms settle pulse | worst of a 300 mV differential and 0.5 V common steps | -0.0001 | 0 | 0.079 | mV | -10 to 10 | extracted core in the channel |
+| out 1 s after the settle pulse | the same steps | -0.0153 | 0.011 | 0.084 | mV | -10 to 10 | extracted core in the channel |
+| step of out at the release of settle | worst of four channels | -0.9092 | -0.857 | -0.7475 | mV | -20 to 20 | extracted core in the channel |
+| xp against vref after the pulse | settle low, the second after release | 0.03048 | 0.03048 | 1.867 | mV | at most 50 | extracted core in the channel |
+| OTA open-loop gain at 10 Hz | with its bias, load and follower | 78.95 | 80.49 | 80.67 | dB | at least 76 | schematic block |
 | pseudo-resistance of one stack | ends at vref, gate at vdd | 2.685e+13 | 2.465e+15 | 2.465e+15 | ohm | at least 2.5e+12 | schematic block |
-| smallest Vds less Vdsat | signal-path devices of the OTA and follower | 54.6 | 65.24 | 71.77 | mV | at least 0 | schematic block |
+| smallest Vds less Vdsat | signal-path devices of the OTA and follower | 54.95 | 65.65 | 72.49 | mV | at least 0 | schematic block |
 | pull-down current of a test pin | pin held at vdd (test_short, test_inject and settle alike) | 9.578 | 10.15 | 10.78 | nA | 5 to 20 | schematic block |
 | output load at vo = 0.4 V |  | 9.768 | 10.27 | 10.51 | pF | 8.8 to 13.2 | schematic block |
 | output load at vo = 1.1 V |  | 11.62 | 11.74 | 11.82 | pF | 8.8 to 13.2 | schematic block |
-| model noise against the transistors | input-referred, 1 Hz to 1 kHz, same corner | -2.899 | -1.678 | -0.968 | % | -20 to 20 | model |
+| model noise against the transistors | input-referred, 1 Hz to 1 kHz, same corner | -4.745 | -3.019 | -2.161 | % | -20 to 20 | model |
 
-The upper corner on the extracted core at slow_cold, judged by `signoff/lesvia_core.toml` with DRC, LVS and extraction of the drawn core, is 4723 Hz (run of 2026-12-25).
+The upper corner on the extracted core at slow_cold, judged by `signoff/lesvia_core.toml` with DRC, LVS and extraction of the drawn core, is 4804 Hz (run of 2026-12-25).
 
-The noise row includes the pseudo-resistors' own noise, which ngspice leaves out because the kit's junctions are silent. The bench adds 4kT Re(Y) of each stack through the transimpedance from xp and xn to out. Without it the noise is 3.05 uVrms at its worst corner.
+The noise row includes the pseudo-resistors' own noise, which ngspice leaves out because the kit's junctions are silent. The bench adds 4kT Re(Y) of each stack through the transimpedance from xp and xn to out. Without it the noise is 2.67 uVrms at its worst corner (fs_hot).
 
 At 0 C ngspice finds no operating point with the kit's junction model below a gmin of 1e-14 S, so slow_cold and sf_cold run at 1e-14 S, which shunts the pseudo-resistors. Their lower corner is therefore an upper bound.
 
 ## Linearity and supply rejection
 
-The output follows the input within 0.1 % THD up to 1 mV peak differential at every corner, and the gain of a 100 Hz sine falls by under 0.05 dB up to 1.5 mV. fs_hot distorts most and sets the linear range, which ends near 1.9 mV peak differential (out swinging about 190 mV) for 1 % THD. The figures come from `make linearity` and one run at each of the other corners (bench linearity, extracted core, 2026-12-25), with the harmonics up to the fifth fitted over the last two periods of each 40 ms step.
+The output follows the input within 0.15 % THD up to 1 mV peak differential at every corner, and the gain of a 100 Hz sine falls by under 0.05 dB up to 1.5 mV. fs_hot distorts most and sets the linear range, which ends near 1.8 mV peak differential (out swinging about 180 mV) for 1 % THD. The figures come from one run of the linearity bench at each corner (`signoff sim`, the targets of `make linearity` and the other three corners, extracted core, 2026-12-25), with the harmonics up to the fifth fitted over the last two periods of each 40 ms step.
 
 | input, peak differential | THD at tt | THD at fs_hot | gain at fs_hot |
 |---|---|---|---|
-| 0.5 mV | 0.020 % | 0.045 % | 39.73 dB |
-| 1 mV | 0.046 % | 0.12 % | 39.72 dB |
-| 1.5 mV | 0.086 % | 0.36 % | 39.70 dB |
-| 2 mV | 0.20 % | 1.33 % | 39.62 dB |
-| 2.5 mV | 0.72 % | 3.19 % | 39.45 dB |
-| 3 mV | 2.16 % | 5.12 % | 39.25 dB |
+| 0.5 mV | 0.021 % | 0.052 % | 39.72 dB |
+| 1 mV | 0.049 % | 0.14 % | 39.71 dB |
+| 1.5 mV | 0.094 % | 0.42 % | 39.69 dB |
+| 2 mV | 0.22 % | 1.50 % | 39.60 dB |
+| 2.5 mV | 0.79 % | 3.51 % | 39.41 dB |
+| 3 mV | 2.32 % | 5.57 % | 39.19 dB |
 
 The other corners distort less than fs_hot at every amplitude (`doc/design_notes.md`, Distortion and supply rejection).
 
-The supply rejection at 50 Hz, the differential gain over the gain from vdd to out, is 73.7 dB at fs_hot, 73.9 dB at fast_hot, 74.4 dB at sf_cold, 74.6 dB at tt and 74.8 dB at slow_cold (`make psrr`, bench psrr, extracted core, 2026-12-25). vref and ibias are ideal in that bench, so their own noise and ripple are not counted.
+The supply rejection at 50 Hz, the differential gain over the gain from vdd to out, is 75.5 dB at fs_hot, 75.8 dB at fast_hot, 76.0 dB at sf_cold, 76.4 dB at tt and 76.4 dB at slow_cold (`make psrr`, bench psrr, extracted core, 2026-12-25). vref and ibias are ideal in that bench, so their own noise and ripple are not counted.
 
 ## Typical curves
 
@@ -136,18 +136,18 @@ Step test. Hold test_in at vref, raise test_inject, apply a settle pulse, then s
 
 | parameter | meaning | tt value | taken from |
 |---|---|---|---|
-| gain | midband gain, out over in_p - in_n | 97.19 | Cin/Cf of the extracted core, times the closed-loop factor from the OTA's open-loop gain and beta, times the follower's gain |
+| gain | midband gain, out over in_p - in_n | 97.16 | Cin/Cf of the extracted core, times the closed-loop factor from the OTA's open-loop gain and beta, times the follower's gain |
 | test_gain | gain magnitude from test_in in the step test | 0.971 | Ct/Cf with the same factors |
 | f_low | lower corner, settle low | 3.1e-4 Hz | one stack's resistance (2.56e15 ohm) with Cf |
 | f_low_settle | lower corner, settle high | 15.5 kHz | one stack's on resistance (5.1e7 ohm) with Cf |
-| f_high | upper corner | 4687 Hz | where the OTA's open-loop gain into its load (C_L, the feedback network, the follower and 1 pF) falls to 1/beta |
-| vn_white | input-referred white noise density | 1.03e-15 V2/Hz | OTA .noise, times the noise gain 1.045 |
-| vn_flicker | input-referred 1/f density at 1 Hz | 6.71e-13 V2/Hz | OTA .noise, times the noise gain |
-| af | flicker exponent | 0.864 | fit of the OTA's .noise over 1 Hz to 1 kHz |
+| f_high | upper corner | 4828 Hz | where the OTA's open-loop gain into its load (C_L, the feedback network, the follower and 1 pF) falls to 1/beta |
+| vn_white | input-referred white noise density | 9.52e-16 V2/Hz | OTA .noise, times the square of the noise gain 1.062 |
+| vn_flicker | input-referred 1/f density at 1 Hz | 4.56e-13 V2/Hz | OTA .noise, times the square of the noise gain |
+| af | flicker exponent | 0.859 | fit of the OTA's .noise over 1 Hz to 1 kHz |
 | vout_offset | out less vref at rest | 0.374 V | the OTA and follower alone |
 | vth | threshold of short, inject and settle | 0.9 V | fixed |
 
-The model's input-referred noise is 1.0 to 2.9 % below the transistors' at the five corners (row model_noise above), its midband gain within 0.05 dB and its upper corner within 1.3 %. The stacks' own noise, under 1 % of the noise power, is not in the model. Its lower corner is the equilibrium figure of one stack and does not reproduce the channel's, which lies far lower at tt and is an upper bound when cold (`doc/design_notes.md`, Lower corner of the model). A 100 s record of the model's output noise matches its .noise within 0.2 % over 1 Hz to 1 kHz (`make model-records`, tt).
+The model's input-referred noise is 2.2 to 4.7 % below the transistors' at the five corners (row model_noise above), its midband gain within 0.05 dB of the transistors' and its upper corner within 2.8 % (model bench, same run). The stacks' own noise, 0.1 % of the noise power at tt and 2.7 % at fast_hot, is not in the model. That explains part of the difference at the hot corners, and the rest was not separated. Its lower corner is the equilibrium figure of one stack and does not reproduce the channel's, which lies far lower at tt and is an upper bound when cold (`doc/design_notes.md`, Lower corner of the model). A 100 s record of the model's output noise matches its .noise within 0.2 % over 1 Hz to 1 kHz (`make model-records`, tt, 2026-12-25).
 
 ## Test logic
 
@@ -163,6 +163,6 @@ The core (capacitor array, OTA, bias, both pseudo-resistors and the settle drive
 
 ## Figures not met
 
-Every row of the specification is met. The stretch noise row (3 uVrms) is missed at fast_hot (3.084 uVrms) and fs_hot (3.078 uVrms) and met at the other three corners, with the pseudo-resistors' noise counted. The stretch lower-corner row (0.5 Hz) is met. The attempts made on the noise stretch row are recorded in `doc/design_notes.md`.
+Every row of the specification is met, and so are both stretch rows: the input-referred noise is at most 2.70 uVrms against the stretch row's 3 uVrms, and the lower corner at most 0.0015 Hz against 0.5 Hz. The three design attempts on the noise stretch row are recorded in `doc/design_notes.md`.
 
 At the cold corners the lower corner is an upper bound, because ngspice needs a gmin of 1e-14 S there. The load capacitor, follower, test switches and decoder are simulated on their schematics, because they are not drawn yet.

@@ -86,7 +86,29 @@ These come from benches noise and ac of a `signoff run` of signoff/lesvia.toml o
 - the settle-mode phase margin at fs_hot fell from 21.0 to 20.3 degrees (bench loop, signoff sim), 0.3 degrees above its row; the redrawn core carried 2.1 pF more wiring (5556 fF against 3467 fF in the extraction) and the output branches ran at less current, and which of the two moved the margin was not separated;
 - the benches ran several times slower (noise at tt 797 s against 219 s for the first cut, block_ota 783 s against under 30 s, signoff sim runs that shared the machine with others), so the 30-sample CMRR run alone took over 20 minutes, the whole configuration was still running after 45 minutes with the loop, block and settle benches left, and the 300-sample mismatch run outside CI would have taken hours.
 
-The OTA and bias of attempt 1 stay in the project's history (the commit that puts the fold sinks as two reference stacks in series). The fold sinks are the first cut's, and the stretch row stays open in `signoff/pending` with the first cut's figure. By the per-device breakdown, 1.3 times the sinks' gate area would bring fs_hot from 3.08 to about 2.94 uVrms (an estimate, not simulated); it was not tried.
+The OTA and bias of attempt 1 stay in the project's history (the commit that puts the fold sinks as two reference stacks in series). The fold sinks are the first cut's. By the per-device breakdown, 1.3 times the sinks' gate area would bring fs_hot from 3.08 to about 2.94 uVrms (an estimate, not simulated); it was not tried.
+
+Attempt 2: the input pair went from w=150 to w=300 at l=2, 600 um2 of gate each, with its junction areas scaled by the same rule. The row holds twenty 15 um fingers a side in the same ABBA order and still fits beside the array, so the core stays 459.8 x 216.5 um, with 3718 fF of wiring in the extraction. At 6.7 nA/um the pair sits deeper in weak inversion and its gm rose by about 5 % (38.8 uS at tt and 36.3 uS at fs_hot, from operating-point decks that are not committed). Its flicker term fell from 2.14 to 1.58 uVrms at tt (make noise-breakdown), and the fold sinks are now the largest term (1.83 uVrms at tt, 1.90 uVrms at fs_hot).
+
+| corner | noise with the stacks (uVrms) | of which the stacks |
+|---|---|---|
+| tt | 2.58 | 0.07 |
+| slow_cold | 2.54 | 0.10 |
+| fast_hot | 2.69 | 0.44 |
+| sf_cold | 2.52 | 0.11 |
+| fs_hot | 2.70 | 0.40 |
+
+| figure | bench, corner | first cut | wider pair |
+|---|---|---|---|
+| settle-mode phase margin | loop, fs_hot | 21.02 deg | 20.88 deg |
+| loop gain | loop, fs_hot | 41.58 dB | 40.42 dB |
+| open-loop gain at 10 Hz | block_ota, fs_hot | 79.19 dB | 78.95 dB |
+| gain, f_high | ac, fs_hot | 39.73 dB, 4389 Hz | 39.72 dB, 4418 Hz |
+| headroom | block_bias, fast_hot | 54.6 mV | 54.9 mV |
+
+These come from `signoff sim` of single benches on the extracted core, and the same command on the first-cut core gave the first-cut column. The drawn core passed signoff/lesvia_core.toml (f_high 4804 Hz extracted at slow_cold). The wider pair was kept, because it meets the stretch row with 0.3 uVrms of margin at no cost in area, for 0.14 degrees of settle-mode margin. The signoff run of the whole configuration afterwards gives the figures in the README and the datasheet.
+
+Attempt 3: the pair at w=240 l=2, 1.6 times the first cut's gate area, an even count of 16 fingers a side, so the ABBA order stays common centroid. It gave 2.80 uVrms at fast_hot and fs_hot and 2.69 uVrms at tt (bench noise), a settle-mode margin of 20.97 deg, 40.83 dB of loop gain and 79.03 dB of open-loop gain at fs_hot, with the core size unchanged and the drawn core passing signoff/lesvia_core.toml (f_high 4783 Hz at slow_cold). It was not kept, because the pair of attempt 2 gives 0.1 uVrms more margin at the hot corners for 0.08 degrees less settle-mode margin.
 
 
 ## Settling after power-up
@@ -129,7 +151,7 @@ The input_step bench has no settle pulse, and still shows the OTA off at sf_cold
 
 The core is drawn by `layout/lesvia_core.py`, which reads every device from the core's spice files and writes `build/layout/lesvia_core.gds` (459.8 x 216.5 um). The capacitor array holds 17 x 12 units at a 13.5 um pitch inside a ring of 62 dummy units, whose plates are both tied to vss, so LVS drops them as shorted devices. Cin_p and Cin_n alternate by column, mirrored about the centre column, which holds four Cin_p units, then Cf_p, Ctd, Ct and Cf_n, then four Cin_n units. Because 204 units fill the grid exactly, the centroids of Cin_p and Cin_n sit 0.16 of a row either side of the centre. Top plates are reached by 1 um met4 straps along the columns, and each strap leaves through the gap beside its column, xp downwards and xn upwards, so no xp or xn wire passes over another net's plate. Bottom plates go down through via2 beside each capm to met2 straps.
 
-The transistors stand in rows beside the array, which is centred on the input pair's row. Each row has its gate tracks below it, its source and drain tracks above it, and met3 spines between the array and the rows. The input pair is drawn ABBA with ten 15 um fingers a side and a dummy at each end, its gate tied to its source in place, in one well tied to tail. The fold sinks alternate stack by stack between the two sides. The two pseudo-resistors are in identical rows of their own, each pair in its own well, with g in the channel between them and the settle driver above. Every port is labelled on its met3 spine.
+The transistors stand in rows beside the array, which is centred on the input pair's row. Each row has its gate tracks below it, its source and drain tracks above it, and met3 spines between the array and the rows. The input pair is drawn ABBA with ten 15 um fingers a side (twenty since the pair's area was doubled, below) and a dummy at each end, its gate tied to its source in place, in one well tied to tail. The fold sinks alternate stack by stack between the two sides. The two pseudo-resistors are in identical rows of their own, each pair in its own well, with g in the channel between them and the settle driver above. Every port is labelled on its met3 spine.
 
 ## DRC on the first drawing
 
@@ -206,29 +228,27 @@ The model takes its lower corner from one stack alone at equilibrium, 1/(2 pi R 
 
 | corner | transistors (uVrms) | model (uVrms) | noise_error_pct | gain error (dB) | f_high error (%) |
 |---|---|---|---|---|---|
-| tt | 2.993 | 2.943 | -1.68 | -0.000 | +0.40 |
-| slow_cold | 2.952 | 2.921 | -1.06 | -0.045 | +1.28 |
-| fast_hot | 3.084 | 2.994 | -2.90 | +0.001 | +0.60 |
-| sf_cold | 2.949 | 2.920 | -0.97 | -0.046 | +1.28 |
-| fs_hot | 3.078 | 2.992 | -2.80 | +0.002 | +0.50 |
+| tt | 2.577 | 2.499 | -3.02 | +0.003 | +1.96 |
+| slow_cold | 2.527 | 2.470 | -2.25 | -0.042 | +2.71 |
+| fast_hot | 2.694 | 2.566 | -4.75 | +0.005 | +2.28 |
+| sf_cold | 2.509 | 2.455 | -2.16 | -0.043 | +2.72 |
+| fs_hot | 2.697 | 2.574 | -4.58 | +0.007 | +2.21 |
 
-These come from `signoff sim signoff/lesvia.toml model` at each corner on the extracted core (2026-12-25); the signoff run of the configuration repeats them.
+These come from the model bench in the signoff run of signoff/lesvia.toml (2026-12-25, extracted core with the wider input pair). The flicker exponent from the OTA's own .noise is 0.859 at every corner (an exponent of 1 would read the 1/f power about a third low). The stacks' noise (0.1 % of the noise power at tt, 2.7 % at fast_hot) is not in the model, which reads 2 to 5 % low. With the first-cut pair the model read 1 to 3 % low, in runs of the model bench alone at each corner.
 
-The flicker exponent from the OTA's own .noise is 0.864 at every corner (an exponent of 1 would read the 1/f power about a third low). The stacks' noise, 0.05 % of the noise power at tt, is not in the model, so the model reads 1 to 3 % low.
-
-`make model-records` (2026-12-25, tt) ran a 100 s record of the model's output at 50 kHz from seeded PWL noise sources sized from its .noise densities (seed 20261). Its rms over 1 Hz to 1 kHz is 286.50 uV against 285.98 uV from .noise (+0.18 %), 2.948 uVrms input-referred, and 431.7 uV over the whole band. The record's spectrum lies within 0.1 dB of .noise from 10 Hz to 1 kHz, -0.22 dB at 10 kHz, and +0.01, -0.92 and -2.24 dB at 0.01, 0.1 and 1 Hz, where few periodogram bins fall. The output density is 584 uV/rtHz at 0.01 Hz, 61.6 uV/rtHz at 1 Hz, 29.8 uV/rtHz at 10 Hz, 5.03 uV/rtHz at 1 kHz and 1.43 uV/rtHz at 10 kHz.
+`make model-records` (2026-12-25, tt) ran a 100 s record of the model's output at 50 kHz from seeded PWL noise sources sized from its .noise densities (seed 20261). Its rms over 1 Hz to 1 kHz is 243.22 uV against 242.74 uV from .noise (+0.20 %), 2.503 uVrms input-referred, and 380.8 uV over the whole band. The record's spectrum lies within 0.1 dB of .noise from 10 Hz to 1 kHz, -0.22 dB at 10 kHz, and +0.13, -0.93 and -2.24 dB at 0.01, 0.1 and 1 Hz, where few periodogram bins fall. The output density is 481 uV/rtHz at 0.01 Hz, 50.7 uV/rtHz at 1 Hz, 24.7 uV/rtHz at 10 Hz, 4.46 uV/rtHz at 1 kHz and 1.38 uV/rtHz at 10 kHz.
 
 ## Distortion and supply rejection
 
-`make linearity` and `make psrr` (2026-12-25, signoff sim, extracted core) drive a 100 Hz differential sine whose amplitude steps every 40 ms, and a 50 Hz tone on vdd. fs_hot distorts most of the five corners and sf_cold least; which device limits the swing at fs_hot was not separated.
+The linearity bench drives a 100 Hz differential sine whose amplitude steps every 40 ms, and the psrr bench a 50 Hz tone on vdd (`signoff sim` of each at the five corners, 2026-12-25, extracted core with the wider input pair; `make linearity` and `make psrr` run the same). fs_hot distorts most of the five corners and sf_cold least. Which device limits the swing at fs_hot was not separated.
 
-| input, peak differential | tt THD | fs_hot THD | slow_cold | fast_hot | sf_cold |
+| input, peak differential | tt | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| 0.5 mV | 0.020 % | 0.045 % | 0.013 % | 0.030 % | 0.008 % |
-| 1 mV | 0.046 % | 0.12 % | 0.031 % | 0.071 % | 0.020 % |
-| 1.5 mV | 0.086 % | 0.36 % | 0.057 % | 0.16 % | 0.035 % |
-| 2 mV | 0.20 % | 1.33 % | 0.12 % | 0.47 % | 0.069 % |
-| 2.5 mV | 0.72 % | 3.19 % | 0.46 % | 1.59 % | 0.21 % |
-| 3 mV | 2.16 % | 5.12 % | 1.67 % | 3.36 % | 0.88 % |
+| 0.5 mV | 0.021 % | 0.014 % | 0.033 % | 0.009 % | 0.052 % |
+| 1 mV | 0.049 % | 0.033 % | 0.079 % | 0.021 % | 0.14 % |
+| 1.5 mV | 0.094 % | 0.062 % | 0.18 % | 0.037 % | 0.42 % |
+| 2 mV | 0.22 % | 0.14 % | 0.53 % | 0.072 % | 1.50 % |
+| 2.5 mV | 0.79 % | 0.51 % | 1.76 % | 0.21 % | 3.51 % |
+| 3 mV | 2.32 % | 1.80 % | 3.64 % | 0.91 % | 5.57 % |
 
-PSRR at 50 Hz is 74.6 dB at tt, 74.8 dB at slow_cold, 73.9 dB at fast_hot, 74.4 dB at sf_cold and 73.7 dB at fs_hot.
+PSRR at 50 Hz is 76.4 dB at tt, 76.4 dB at slow_cold, 75.8 dB at fast_hot, 76.0 dB at sf_cold and 75.5 dB at fs_hot.
