@@ -122,7 +122,7 @@ The supply rejection at 50 Hz, the differential gain over the gain from vdd to o
 
 ## Sequences
 
-Power-up. Raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Out comes within 50 mV of its operating point 88 us after a 10 us supply ramp at tt and 85 us at fs_hot (`make powerup`), but xp and xn start wherever the ramp leaves them and, without the pulse, return through the pseudo-resistors over minutes.
+Power-up. Raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Out comes within 50 mV of its operating point 89 us after a 10 us supply ramp at tt and 136 us at fs_hot (`make powerup`, 2026-12-25), but xp and xn start wherever the ramp leaves them and, without the pulse, return through the pseudo-resistors over minutes.
 
 Electrode events. After lead-on, a motion step or any input common step, and after every change of the test pins, apply a settle pulse of 20 ms. Out is then within 0.1 mV of its settled level 10 ms after release, and the release itself steps out by under 1 mV (rows above).
 

@@ -113,7 +113,7 @@ Attempt 3: the pair at w=240 l=2, 1.6 times the first cut's gate area, an even c
 
 ## Settling after power-up
 
-`make powerup` ramps vdd, vref and the bias current from zero in 10 us, with every node at 0 V, and measures when out last comes within 50 mV of its operating point: 88 us at tt and 85 us at fs_hot (bench powerup). Two seconds after the ramp out is still 12 mV above its operating point at tt, because xp and xn settle through the pseudo-resistors.
+`make powerup` ramps vdd, vref and the bias current from zero in 10 us, with every node at 0 V, and measures when out last comes within 50 mV of its operating point: 88 us at tt and 85 us at fs_hot (bench powerup) with the first-cut input pair, and 89 us at tt and 136 us at fs_hot with the pair at twice its gate area (same bench, extracted core, 2026-12-25). Two seconds after the ramp out is still 12 mV above its operating point at tt, because xp and xn settle through the pseudo-resistors.
 
 ## Operating point with the gates at vdd
 
