@@ -187,26 +187,28 @@ The first crossings run (`make crossings`, 2026-12-25) missed both recovery rows
 
 ## Crossings of the ranges
 
-`make crossings` (2026-12-25) ran each block's shortest bench once at the eight crossings that the ranges allow: ss and sf at 1.62 V and 70 C with the passives high, ff at 1.98 V and fs at 1.62 V at 0 C with the passives low, and the passives' low and high corners against the opposite transistor corner (ss and sf at 0 C with the passives low, ff at 1.98 V and fs at 70 C with the passives high). It also ran 300 mismatch samples of the cmrr bench at tt, and the settle bench at the lock's five corners with the xn stack's junction areas 10 % larger (schematic stacks). The settle runs missed two rows at sf, 0 C, passives low (11.6 and 11.5 mV) through trapezoidal ringing (above); the settle bench with gear integration was run again at the eight crossings and the five lopsided corners (`scripts/crossings.py --benches settle --samples 0`, same day), and those runs give the settle lines below. Every row holds.
+`make crossings` runs each block's shortest bench once at the eight crossings that the ranges allow: ss and sf at 1.62 V and 70 C with the passives high, ff at 1.98 V and fs at 1.62 V at 0 C with the passives low, and the passives' low and high corners against the opposite transistor corner (ss and sf at 0 C with the passives low, ff at 1.98 V and fs at 70 C with the passives high). It also runs 300 mismatch samples of the cmrr bench at tt, and the settle bench at the lock's five corners with the xn stack's junction areas 10 % larger (schematic stacks).
+
+Its first run, on the first-cut input pair, missed two settle rows at sf, 0 C, passives low (11.6 and 11.5 mV) through trapezoidal ringing (above), and every row held once the settle bench integrated with gear. After the input pair's area was doubled it was run again whole (`python3 scripts/crossings.py --jobs 3`, 2026-12-25, extracted core), and it reported no run or row missed.
 
 | row | worst over the crossings | where |
 |---|---|---|
-| gain | 39.74 dB (39.74 to 39.80) | fs, 70 C, passives high |
-| f_high | 4407 Hz | fs, 70 C, passives high |
-| f_low | 0.0024 Hz; 0.0011 Hz at the 0 C crossings, an upper bound at gmin 1e-14 S | fs, 70 C, passives high |
-| ota_gain | 79.19 dB | fs, 70 C, passives high |
-| headroom | 54.6 mV | ff, 70 C, passives high |
+| gain | 39.73 dB (39.73 to 39.80) | fs, 70 C, passives high |
+| f_high | 4476 Hz | fs, 70 C, passives high |
+| f_low | 0.0011 Hz | fs, 70 C, passives high |
+| ota_gain | 78.95 dB | fs, 70 C, passives high |
+| headroom | 54.9 mV | ff, 70 C, passives high |
 | pseudores_r | 2.69e13 ohm | fs, 70 C, passives high |
 | pull-downs | 9.53 to 10.78 nA | ss, 70 C and ff, 70 C |
 | cload at 0.4 V and 1.1 V | 9.77 pF and 11.82 pF | fs, 70 C, passives high and sf, 0 C, passives low |
-| settle recovery at 10 ms and 1 s | 0.004 mV and 0.051 mV | sf, 70 C and ss, 70 C |
+| settle recovery at 10 ms and 1 s | 0.004 mV and 0.047 mV | sf, 70 C |
 | settle release step | -1.07 mV | sf, 0 C, passives low |
 | settle xp offset | 0.20 mV | ff, 70 C, passives high |
-| cmrr, 300 samples at tt | 75.99 dB (75.99 to 80.45, sigma 0.73 dB) | sample 185 |
-| settle, xn stack junctions 10 % larger: recovery at 10 ms and 1 s, release step | 0.074 mV, 0.061 mV, 0.079 mV | sf_cold |
-| settle, xn stack junctions 10 % larger: xp offset | 1.57 mV | sf_cold |
+| cmrr, 300 samples at tt | 84.37 dB (84.37 to 111.54, sigma 3.73 dB) | sample 243 |
+| settle, xn stack junctions 10 % larger: recovery at 10 ms and 1 s | 0.067 mV and 0.079 mV | sf_cold |
+| settle, xn stack junctions 10 % larger: release step, xp offset | 0.067 mV, 1.57 mV | sf_cold |
 
-The lopsided stack moves the recovery by under 0.1 mV at every corner, so the stacks' junction mismatch is far inside the settle rows. With the trapezoidal rule the same lopsided run had given 0.53 mV at fs_hot, and the crossing ss, 0 C, passives low 0.54 mV, both from the same ringing.
+The lopsided stack moves the recovery by under 0.1 mV at every corner, so the stacks' junction mismatch is far inside the settle rows. The first-cut run gave 75.99 dB as the worst of the 300 CMRR samples.
 
 ## Port buffers of the decoder
 
