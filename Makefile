@@ -2,9 +2,11 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/lesvia.toml
-CORE_CONFIG := signoff/lesvia_core.toml
+LEAVES := lesvia_cload lesvia_sf lesvia_testsw
+CONFIGS := signoff/lesvia_core.toml $(LEAVES:%=signoff/%.toml) signoff/lesvia_channel.toml $(CONFIG)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: signoff-tool deps layout model flow run test pytest signoff rebuilt tables caps powerup noise-breakdown crossings model-records model-plot linearity psrr logic clean
+.PHONY: signoff-tool deps layout channel model flow run test pytest signoff rebuilt tables caps powerup noise-breakdown crossings model-records model-plot linearity psrr logic clean output longrun settle-margin
 
 # the project's sign-off tool must be on the PATH
 signoff-tool:
@@ -13,9 +15,18 @@ signoff-tool:
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# the drawn core, into build/layout
+# the drawn core and leaves, into build/layout
 layout: deps
 	$(PYTHON) layout/lesvia_core.py
+	@for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py || exit 1; done
+
+# the whole block with the decoder's routed layout, and its abstract written by magic
+channel: layout flow
+	$(PYTHON) layout/lesvia_channel.py
+	@command -v magic >/dev/null || { echo "error: magic is not installed"; exit 1; }
+	rm -f build/layout/lesvia_channel.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lesvia_channel_lef.tcl > build/layout/lesvia_channel_lef.log 2>&1 < /dev/null
+	@grep -q "CLASS BLOCK" build/layout/lesvia_channel.lef 2>/dev/null || { cat build/layout/lesvia_channel_lef.log; echo "error: magic wrote no LEF of lesvia_channel"; exit 1; }
 
 # the behavioural model, compiled for ngspice
 model:
@@ -34,7 +45,7 @@ logic:
 # the whole channel at one corner, with its figures
 MAIN_BENCHES := channel ac noise power testmode loop
 
-run: deps signoff-tool layout
+run: deps signoff-tool layout flow
 	@mkdir -p build/run
 	@for bench in $(MAIN_BENCHES); do \
 		( $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out build/run/$$bench > build/run/$$bench.log 2>&1; echo $$? > build/run/$$bench.rc ) & \
@@ -55,10 +66,19 @@ rebuilt: flow
 	$(PYTHON) scripts/gen_caps.py build/rebuilt/lesvia_caps.sp
 	$(PYTHON) flow/type_netlist.py build/flow build/rebuilt/lesvia_testctl.sp
 
-signoff: signoff-tool model rebuilt layout
+# every configuration side by side, one log each, printed in turn
+signoff: signoff-tool model rebuilt channel
 	@echo "signoff/pending:"; cat signoff/pending
-	$(SIGNOFF) run $(CORE_CONFIG)
-	$(SIGNOFF) run $(CONFIG)
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.rc)" = 0 ] || { echo "error: signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 
 tables: deps
 	$(PYTHON) scripts/gmid_tables.py
@@ -95,14 +115,14 @@ model-plot: deps
 	$(PYTHON) scripts/model_plot.py build/model_records/sim
 
 # outside CI: distortion against amplitude at tt and fs_hot (the most distortion of the five), and PSRR at 50 Hz at every corner
-linearity: signoff-tool layout
+linearity: signoff-tool layout flow
 	@mkdir -p build/run
 	@for corner in tt fs_hot; do \
 		$(SIGNOFF) sim $(CONFIG) linearity --corner $$corner --out build/run/linearity_$$corner > build/run/linearity_$$corner.log 2>&1 || { cat build/run/linearity_$$corner.log; exit 1; }; \
 		head -n 1 build/run/linearity_$$corner.log; \
 	done
 
-psrr: signoff-tool layout
+psrr: signoff-tool layout flow
 	@mkdir -p build/run
 	@for corner in tt slow_cold fast_hot sf_cold fs_hot; do \
 		$(SIGNOFF) sim $(CONFIG) psrr --corner $$corner --out build/run/psrr_$$corner > build/run/psrr_$$corner.log 2>&1 || { cat build/run/psrr_$$corner.log; exit 1; }; \
@@ -111,3 +131,30 @@ psrr: signoff-tool layout
 
 clean:
 	rm -rf build
+
+# outside CI: out's idle level, its clipping levels at 1.62 V and the acquisition time, at every corner
+output: signoff-tool layout flow
+	@mkdir -p build/run
+	@for corner in tt slow_cold fast_hot sf_cold fs_hot; do \
+		( $(SIGNOFF) sim $(CONFIG) output --corner $$corner --out build/run/output_$$corner > build/run/output_$$corner.log 2>&1; echo $$? > build/run/output_$$corner.rc ) & \
+	done; wait
+	@status=0; for corner in tt slow_cold fast_hot sf_cold fs_hot; do \
+		head -n 1 build/run/output_$$corner.log; \
+		[ "$$(cat build/run/output_$$corner.rc)" = 0 ] || { echo "error: output bench failed at $$corner"; status=1; }; \
+	done; exit $$status
+
+# outside CI: three hours idle after a settle pulse at tt, fs_hot and sf_cold
+longrun: signoff-tool layout flow
+	@mkdir -p build/run
+	@for corner in tt fs_hot sf_cold; do \
+		( $(SIGNOFF) sim $(CONFIG) longrun --corner $$corner --out build/run/longrun_$$corner > build/run/longrun_$$corner.log 2>&1; echo $$? > build/run/longrun_$$corner.rc ) & \
+	done; wait
+	@status=0; for corner in tt fs_hot sf_cold; do \
+		head -n 1 build/run/longrun_$$corner.log; \
+		[ "$$(cat build/run/longrun_$$corner.rc)" = 0 ] || { echo "error: longrun bench failed at $$corner"; status=1; }; \
+	done; exit $$status
+
+# outside CI: the loop bench over 30 mismatch samples at fs_hot, for the settle-mode phase margin
+settle-margin: signoff-tool layout flow
+	@mkdir -p build/run
+	$(SIGNOFF) sim $(CONFIG) loop --corner fs_hot --samples 30 -j 4 --out build/run/settle_margin > build/run/settle_margin.log 2>&1; status=$$?; cat build/run/settle_margin.log; exit $$status

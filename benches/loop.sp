@@ -39,7 +39,6 @@ xcload vfb 0 lesvia_cload
 xsf vfb out ibias vdd 0 lesvia_sf
 xtestsw in_p in_n vref test_in tplate short short_b inject inject_b test_short test_inject settle vbn vdd 0 lesvia_testsw
 xtestctl test_short test_inject settle short short_b inject inject_b settle_buffered settle_b vdd 0 lesvia_testctl
-cwout out 0 30f
 cconv out 0 1p
 
 * probe

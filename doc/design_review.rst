@@ -122,6 +122,41 @@ The channel plan was reviewed against the specification before design work began
      - minor
      - The noise bench takes Y(f) of each stack from an .ac run at the same bias.
      - noise bench; RC ladder test of the integration
+   * - H1
+     - A 0.5 V common step up at the cold corners cuts the input pair off and leaves vo 250 to 400 mV below vref, inside an outer window whose edge may lie anywhere from 300 to 450 mV, so an automatic restore would never fire and xp would return only through the pseudo-resistor.
+     - serious
+     - A cut-off detector on the pair's common source, brought out of the core as cs, fires restore when cs stays within about 150 mV of vdd.
+     - not built yet (automatic restore)
+   * - H2
+     - An offset between the linear range and the outer window, from a 2 to 3 mV electrode step or a restore released during an R wave, is never removed, because f_low lies far below a millihertz.
+     - serious
+     - An inner window at 120 to 180 mV from vref that fires after 400 to 600 ms beyond it, longer than a 2 mV peak sine at 1 Hz stays there.
+     - not built yet (automatic restore)
+   * - H3
+     - Enables that gate the restore one-shot's output rather than its start give a host that raises auto_settle during an overload only the remainder of a pulse, which leaves xp 7 to 40 mV off.
+     - serious
+     - The restore counters are held in reset while auto_settle is low or a test pin is high, so every automatic pulse runs its whole length.
+     - not built yet (automatic restore)
+   * - H4
+     - A one-shot timed by a nanoampere into a MOS capacitor and watched by a CMOS detector draws about 10 uA through the detector for a third of each ramp, so back-to-back restores with an electrode off take the channel to 17 uW.
+     - serious
+     - Timing by counting a gated oscillator near 1 kHz whose comparator runs on a tail of a few nanoamperes against a level from vref.
+     - not built yet (automatic restore)
+   * - H5
+     - The whole channel's DRC, LVS and extraction, the leaf configurations and the long transients would take CI past the specification's 30 minutes.
+     - serious
+     - The six configurations run side by side in ``make signoff``, one log each; the three-hour transient, the output bench and the mismatch run of the settle-mode margin are make targets outside CI.
+     - the time that ``.ci/run`` prints at each landing, in the design notes
+   * - H6
+     - A restore that fires at once on a pacemaker pulse blanks the paced QRS that follows the spike on every beat.
+     - serious
+     - The outer and cut-off flags fire only after holding for 3 to 6 ms.
+     - not built yet (automatic restore)
+   * - H7
+     - An overload that drives vo to vdd leaves the xn stack's device at vo at zero gate-source voltage, and at fs_hot and fast_hot it discharges Cf_n within a 2 ms pulse, so out stays at its rail for over a second.
+     - serious
+     - A clamp holds vo about 0.5 V from vref on each side and draws nothing inside that range.
+     - not built yet (automatic restore)
 
 Planted faults
 --------------
@@ -145,10 +180,14 @@ Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the
      - S3
      - LVS (signoff/lesvia_core.toml)
    * - cload_half_length
-     - the load gates drawn at half their length, which halves C_L and doubles the upper corner that the model carries
+     - the load gates at half their length in the schematic and the drawing, which halves C_L and doubles the upper corner that the model carries
      - cload_low and cload_high rows, the model's upper corner
      - cload_low row (signoff/lesvia.toml)
    * - inject_from_short
      - the inject gate decoded from test_short instead of test_inject
      - R5
      - logic_bench row (signoff/lesvia.toml)
+   * - sf_source_gate_to_vdd
+     - the gate of one of the follower's two current-source devices tied to vdd instead of vbp, in the schematic and the drawing alike, so the follower runs on half its current
+     - sf_pole row of the drawn follower
+     - sf_pole row (signoff/lesvia_sf.toml)

@@ -20,6 +20,9 @@ export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5.52 5.44 44.62 43.52
 export PLACE_DENSITY = 0.3
 
+# pins on the top edge only, where the channel's digital wires run above the leaves
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude bottom:*
+
 # port buffers
 # buffer_ports picks the delay cell clkdlybuf4s15_1 when left to itself, which spends most of the
 # tester's budget at the pins, so a plain buffer is named.

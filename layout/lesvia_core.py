@@ -8,21 +8,12 @@ from pathlib import Path
 
 import gdstk
 
+from devices import CAPM, LABEL, LVTN, MET1, MET2, MET3, MET4, SD, VIA1, VIA2, VIA3, draw_finger, draw_tap, draw_well, rect, square
+
 TOP = "lesvia_core"
 BLOCKS = ["lesvia_core", "lesvia_bias", "lesvia_ota", "lesvia_pseudores", "lesvia_caps", "lesvia_settle"]
 
-NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
-PSDM, NSDM, LVTN = (94, 20), (93, 44), (125, 44)
-POLY, NPC, LICON = (66, 20), (95, 20), (66, 44)
-LI, MCON, MET1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
-MET2, VIA2, MET3, VIA3 = (69, 20), (69, 44), (70, 20), (70, 44)
-MET4, CAPM = (71, 20), (89, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-
 # transistor rules, um
-SD = 0.29           # contacted source or drain length, as the schematic's ad = 0.29 w
-CUT = 0.17
-CUT_PITCH = 0.4
 GAP = 0.7           # diffusion to diffusion inside a well
 WELL_GAP = 2.6      # between wells of different nets
 STUB = 0.26         # met1 stub width, lands a via1
@@ -38,14 +29,6 @@ UNIT = 9.85
 PITCH = 13.5
 COLUMNS, ROWS = 17, 12
 STRAP = 1.0
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 # netlist
@@ -107,46 +90,6 @@ def flatten(subcircuits, name, nets, path, devices, block):
 
 
 # transistors
-
-def draw_finger(cell, x, y, w, l, pmos):
-    """One contacted finger with its diffusion corner at (x, y); returns the x of its left contacts, gate
-    and right contacts, and the lowest y of its contact metal."""
-    length = SD + l + SD
-    rect(cell, DIFF, x, y, x + length, y + w)
-    rect(cell, PSDM if pmos else NSDM, x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
-
-    # gate with its contact below the diffusion
-    gate = x + SD + l / 2
-    rect(cell, POLY, x + SD, y - 0.25, x + SD + l, y + w + 0.13)
-    rect(cell, POLY, gate - max(l / 2, 0.135), y - 0.58, gate + max(l / 2, 0.135), y - 0.25)
-    square(cell, LICON, gate, y - 0.415, CUT)
-    rect(cell, NPC, gate - 0.185, y - 0.6, gate + 0.185, y - 0.23)
-    rect(cell, LI, gate - 0.085, y - 0.62, gate + 0.085, y - 0.25)
-    square(cell, MCON, gate, y - 0.415, CUT)
-
-    # contact columns
-    count = int((w - 0.16 - CUT) / CUT_PITCH) + 1
-    first = y + (w - (count - 1) * CUT_PITCH) / 2
-    columns = [x + 0.145, x + SD + l + 0.145]
-    for column in columns:
-        for index in range(count):
-            square(cell, LICON, column, first + index * CUT_PITCH, CUT)
-            square(cell, MCON, column, first + index * CUT_PITCH, CUT)
-        rect(cell, LI, column - 0.085, first - 0.165, column + 0.085, first + (count - 1) * CUT_PITCH + 0.165)
-    return columns[0], gate, columns[1], first - 0.145
-
-
-def draw_tap(cell, x, y, height, ntap):
-    rect(cell, TAP, x, y, x + 0.41, y + height)
-    rect(cell, NSDM if ntap else PSDM, x - 0.125, y - 0.125, x + 0.535, y + height + 0.125)
-    count = int((height - 0.24 - CUT) / CUT_PITCH) + 1
-    first = y + (height - (count - 1) * CUT_PITCH) / 2
-    for index in range(count):
-        square(cell, LICON, x + 0.205, first + index * CUT_PITCH, CUT)
-        square(cell, MCON, x + 0.205, first + index * CUT_PITCH, CUT)
-    rect(cell, LI, x + 0.12, first - 0.165, x + 0.29, first + (count - 1) * CUT_PITCH + 0.165)
-    return x + 0.205, first - 0.145
-
 
 def split(device):
     """Finger widths of one device."""
@@ -268,7 +211,7 @@ def place_row(cell, row, y, x=0.0):
             rect(cell, LVTN, start - 0.2, y - 0.2, x - GAP + 0.2, y + height + 0.2)
         tap(pmos, body)
         if pmos:
-            rect(cell, NWELL, start - 0.45, y - 0.45, x - GAP + 0.45, y + height + 0.45)
+            draw_well(cell, start, y, x - GAP, y + height)
         x += WELL_GAP
         start, last_tap = x, None
     return sd_stubs, gate_stubs, x, height

@@ -8,7 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORE = "extracted core in the channel"
+CORE = "extracted blocks in the channel"
+LEAF = "extracted block"
 SCHEMATIC = "schematic block"
 
 # row, parameter, condition, source
@@ -32,9 +33,10 @@ ROWS = (
     ("ota_gain", "OTA open-loop gain at 10 Hz", "with its bias, load and follower", SCHEMATIC),
     ("pseudores_r", "pseudo-resistance of one stack", "ends at vref, gate at vdd", SCHEMATIC),
     ("headroom", "smallest Vds less Vdsat", "signal-path devices of the OTA and follower", SCHEMATIC),
-    ("pulldown_short", "pull-down current of a test pin", "pin held at vdd (test_short, test_inject and settle alike)", SCHEMATIC),
-    ("cload_low", "output load at vo = 0.4 V", "", SCHEMATIC),
-    ("cload_high", "output load at vo = 1.1 V", "", SCHEMATIC),
+    ("pulldown_short", "pull-down current of a test pin", "pin held at vdd (test_short, test_inject and settle alike)", LEAF),
+    ("cload_low", "output load at vo = 0.4 V", "", LEAF),
+    ("cload_high", "output load at vo = 1.1 V", "", LEAF),
+    ("sf_pole", "follower output pole", "1 pF converter load, vo at vref", LEAF),
     ("model_noise", "model noise against the transistors", "input-referred, 1 Hz to 1 kHz, same corner", "model"),
 )
 

@@ -5,7 +5,4 @@ xcload vo vss lesvia_cload
 xsf vo out ibias vdd vss lesvia_sf
 xtestsw in_p in_n vref test_in tplate short short_b inject inject_b test_short test_inject settle vbn vdd vss lesvia_testsw
 xtestctl test_short test_inject settle short short_b inject inject_b settle_buffered settle_b vdd vss lesvia_testctl
-
-* estimated wire load, to be removed once the channel is drawn
-cwout out vss 30f
 .ends lesvia_channel
