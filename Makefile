@@ -6,7 +6,7 @@ LEAVES := lesvia_cload lesvia_sf lesvia_testsw
 CONFIGS := signoff/lesvia_core.toml $(LEAVES:%=signoff/%.toml) signoff/lesvia_channel.toml $(CONFIG)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: signoff-tool deps layout channel model flow run test pytest signoff rebuilt tables caps powerup noise-breakdown crossings model-records model-plot linearity psrr logic clean output longrun settle-margin
+.PHONY: signoff-tool deps layout channel model flow run test pytest signoff rebuilt tables caps powerup noise-breakdown crossings model-records model-plot linearity psrr logic clean output longrun settle-margin layout-plot
 
 # the project's sign-off tool must be on the PATH
 signoff-tool:
@@ -158,3 +158,8 @@ longrun: signoff-tool layout flow
 settle-margin: signoff-tool layout flow
 	@mkdir -p build/run
 	$(SIGNOFF) sim $(CONFIG) loop --corner fs_hot --samples 30 -j 4 --out build/run/settle_margin > build/run/settle_margin.log 2>&1; status=$$?; cat build/run/settle_margin.log; exit $$status
+
+# the layout plots in doc/, from the drawn core and the whole block
+layout-plot: channel
+	klayout -zz -r layout/plot_core.py -rd gds=build/layout/lesvia_core.gds -rd png=doc/lesvia_core_layout.png
+	klayout -zz -r layout/plot_channel.py -rd gds=build/layout/lesvia_channel.gds -rd png=doc/lesvia_channel_layout.png

@@ -18,8 +18,13 @@ vref vref 0 0.7
 ib ibias 0 250n
 xbias ibias vbpc vbn vbnc vdd 0 lesvia_bias
 xota vref vo vo ibias vbpc vbn vbnc vdd 0 lesvia_ota
-xcload vo 0 lesvia_cload
-xsf vo out ibias vdd 0 lesvia_sf
+* load in normal operation, settle low
+xcload vo vref 0 vdd vdd 0 lesvia_cload
+* the follower's three devices as spice/lesvia_sf.sp has them, not the block, because the configuration
+* puts the drawn follower's extraction in place of the block and its devices lose their names there
+xmsrc1 out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsrc2 out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfol 0 vo out out sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 cconv out 0 1p
 
 .control
@@ -39,7 +44,7 @@ let supply = -1e6*i(vdd)
 let tail = 16e6*@m.xota.xmt1.msky130_fd_pr__pfet_01v8[id]
 let sink = 9e6*@m.xota.xmsa1_1.msky130_fd_pr__nfet_01v8[id]
 let branch = 1e6*@m.xota.xmca.msky130_fd_pr__nfet_01v8[id]
-let follower = 2e6*@m.xsf.xmsrc1.msky130_fd_pr__pfet_01v8[id]
+let follower = 2e6*@m.xmsrc1.msky130_fd_pr__pfet_01v8[id]
 echo "i_supply_ua = $&supply"
 echo "i_tail_ua = $&tail"
 echo "i_sink_ua = $&sink"
@@ -80,11 +85,11 @@ echo "load_a $&vds $&vdsat" >> headroom.txt
 let vds = abs(@m.xota.xmlb.msky130_fd_pr__pfet_01v8_lvt[vds])
 let vdsat = abs(@m.xota.xmlb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "load_b $&vds $&vdsat" >> headroom.txt
-let vds = abs(@m.xsf.xmsrc1.msky130_fd_pr__pfet_01v8[vds])
-let vdsat = abs(@m.xsf.xmsrc1.msky130_fd_pr__pfet_01v8[vdsat])
+let vds = abs(@m.xmsrc1.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xmsrc1.msky130_fd_pr__pfet_01v8[vdsat])
 echo "sf_source $&vds $&vdsat" >> headroom.txt
-let vds = abs(@m.xsf.xmfol.msky130_fd_pr__pfet_01v8_lvt[vds])
-let vdsat = abs(@m.xsf.xmfol.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vds = abs(@m.xmfol.msky130_fd_pr__pfet_01v8_lvt[vds])
+let vdsat = abs(@m.xmfol.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "sf_follower $&vds $&vdsat" >> headroom.txt
 .endc
 .end

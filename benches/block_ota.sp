@@ -16,7 +16,8 @@ vref vref 0 0.7
 ib ibias 0 250n
 xbias ibias vbpc vbn vbnc vdd 0 lesvia_bias
 xota inp inn vo ibias vbpc vbn vbnc vdd 0 lesvia_ota
-xcload vo 0 lesvia_cload
+* load in normal operation, settle low
+xcload vo vref 0 vdd vdd 0 lesvia_cload
 xsf vo out ibias vdd 0 lesvia_sf
 cconv out 0 1p
 

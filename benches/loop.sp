@@ -35,7 +35,7 @@ rse sep settle 10k
 xcore in_p in_n vref ibias vo vfb xp xn tplate vbn settle_buffered settle_b vdd 0 lesvia_core
 
 * rest of the channel, on the vfb side of the probe
-xcload vfb 0 lesvia_cload
+xcload vfb vref settle_buffered settle_b vdd 0 lesvia_cload
 xsf vfb out ibias vdd 0 lesvia_sf
 xtestsw in_p in_n vref test_in tplate short short_b inject inject_b test_short test_inject settle vbn vdd 0 lesvia_testsw
 xtestctl test_short test_inject settle short short_b inject inject_b settle_buffered settle_b vdd 0 lesvia_testctl

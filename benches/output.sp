@@ -42,9 +42,11 @@ xrst samp rst 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 csamp samp 0 1p
 
 * channel b at 1.62 V, overdriven both ways by a slow differential ramp of 10 mV each side
+* The ramp goes down first, because holding vo at vdd discharges Cf_n through the xn stack at the hot
+* corners and would move the level that the second ramp starts from.
 vddb vddb 0 1.62
 ibb ibb 0 250n
-vdiff dp 0 pwl(0 0 5m 0 25m 10m 65m -10m 85m 0)
+vdiff dp 0 pwl(0 0 5m 0 25m -10m 65m 10m 85m 0)
 ep sp vref dp 0 0.5
 en sn vref dp 0 -0.5
 rspb sp inpb 10k
@@ -122,19 +124,46 @@ echo "acquisition_us = $&acquisition_us"
 echo "vo_kick_mv = $&vo_kick_mv"
 echo "out_dip_mv = $&out_dip_mv"
 
-* clipping levels of out at 1.62 V, against its idle level
+* linear range and clipping levels of out at 1.62 V: the ramps move the input at 0.5 V/s, and the
+* range ends where out's slope falls 10 % below its slope near idle, first on one side, then the other
+let slope = abs(deriv(v(outb)))
+let slope_idle = -1
+meas tran slope_idle find slope at=7m
+if slope_idle <= 0
+  echo "error: no slope of out near idle"
+  quit 1
+end
+let ratio = slope / slope_idle
+let t_first = -1
+let t_second = -1
 let out_high = -1
 let out_low = -1
+meas tran t_first when ratio=0.9 fall=1 from=7m to=25m
+meas tran t_second when ratio=0.9 fall=1 from=47m to=65m
 meas tran out_high max v(outb) from=5m to=90m
 meas tran out_low min v(outb) from=5m to=90m
-if out_high < 0 | out_low < 0
+if t_first < 0 | t_second < 0 | out_high < 0 | out_low < 0
   echo "error: a swing measure failed"
   quit 1
 end
-let swing_up_162_mv = 1000*(out_high - $out_idle_162)
-let swing_down_162_mv = 1000*($out_idle_162 - out_low)
-echo "out_high_162_v = $&out_high"
-echo "out_low_162_v = $&out_low"
+let out_first = -1
+let out_second = -1
+meas tran out_first find v(outb) at=$&t_first
+meas tran out_second find v(outb) at=$&t_second
+if out_first < 0 | out_second < 0
+  echo "error: a swing measure failed"
+  quit 1
+end
+let linear_high = out_first
+let linear_low = out_second
+if out_second > out_first
+  let linear_high = out_second
+  let linear_low = out_first
+end
+let swing_up_162_mv = 1000*(linear_high - $out_idle_162)
+let swing_down_162_mv = 1000*($out_idle_162 - linear_low)
+echo "out_clip_high_162_v = $&out_high"
+echo "out_clip_low_162_v = $&out_low"
 echo "swing_up_162_mv = $&swing_up_162_mv"
 echo "swing_down_162_mv = $&swing_down_162_mv"
 .endc

@@ -29,7 +29,7 @@ DIGITAL = ["settle_b", "settle_buffered", "short", "short_b", "inject", "inject_
 PORTS = ["vdd", "vss", "in_p", "in_n", "vref", "ibias", "out", "test_short", "test_inject", "test_in", "settle"]
 CORE_NETS = {"in_p": "in_p", "in_n": "in_n", "vref": "vref", "ibias": "ibias", "vo": "vo", "vfb": "vo",
              "tplate": "tplate", "vbn": "vbn", "vdd": "vdd", "vss": "vss"}
-LEAF_NETS = {"lesvia_sf": {"vbp": "ibias"}}
+LEAF_NETS = {"lesvia_sf": {"vbp": "ibias"}, "lesvia_cload": {"settle": "settle_buffered"}}
 DECODER_NETS = {"settle_pin": "settle", "settle": "settle_buffered"}
 DECODER_RAILS = {"vss": 19.09, "vdd": 32.66}
 
@@ -136,7 +136,6 @@ def draw():
     # leaves: bottom pins down, top pins up
     for leaf in LEAVES:
         cell, lx = cells[leaf], places[leaf]
-        height = bbox(cell)[3]
         for port, (px, py) in pins(cell, MET2).items():
             drop(LEAF_NETS.get(leaf, {}).get(port, port), lx + px, strip_y + py)
 

@@ -21,14 +21,17 @@ Lesvia is a microwatt, low-noise biopotential input channel for ECG and EEG elec
 
 Every block is a hand-written SPICE subcircuit under `spice/` at transistor level on the kit's models, except `lesvia_caps.sp`, which `scripts/gen_caps.py` types out, and `lesvia_testctl.sp`, which `flow/type_netlist.py` types from the decoder's routed netlist (the RTL is `rtl/lesvia_testctl.sv`). Sizes come from the gm/ID, intrinsic gain and noise tables in `doc/tables/`, which `scripts/gmid_tables.py` derives from ngspice (`make tables`); the tables that set the input pair are plotted in `doc/gmid_input_pair.png`.
 
-The core (`lesvia_core`: capacitor array, OTA, bias, both pseudo-resistors and the settle driver) is drawn by `layout/lesvia_core.py` with gdstk into `build/layout/lesvia_core.gds` (459.8 x 216.5 um in the `make layout` of 2026-12-25, `doc/lesvia_core_layout.png`); no GDS is committed. The load capacitor, the follower, the test switches and the decoder are not drawn yet and run as schematics.
+Every block is drawn. The core (`lesvia_core`: capacitor array, OTA, bias, both pseudo-resistors and the settle driver) is drawn by `layout/lesvia_core.py`, the load, the follower and the test switches each by a short script of their own, all with the device functions of `layout/devices.py`, and the decoder is the OpenROAD flow's routed GDS. `layout/lesvia_channel.py` places them in the hard block `lesvia_channel` (461.3 x 297.7 um, 0.137 mm2, `doc/lesvia_channel_layout.png`) with every port as a pin on its left edge, and Magic writes its LEF abstract, which obstructs the whole block from li1 through met5. GDS, LEF and extraction go to `build/` and are never committed.
 
 ## Sign-off
 
 `signoff`, the machine's sign-off command, is a tool this project needs: it judges every row of the specification from the project's benches and layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, with its reason.
 
-- `signoff/lesvia_core.toml` judges the drawn core: DRC in KLayout and Magic, LVS against the core's spice files, capacitance extraction, and the locked upper-corner row at slow_cold, on the whole channel with the extracted core. Its last run (2026-12-25) gave SIGNOFF PASS.
-- `signoff/lesvia.toml` judges the whole channel at the lock's five corners. The core in every bench is its extracted netlist; the other blocks are schematics with their junction areas. Its last run (2026-12-25) gave SIGNOFF PASS: every row met, both stretch rows too, and all three planted faults of the configuration caught.
+- `signoff/lesvia_channel.toml` judges the whole block: DRC in KLayout and Magic, LVS against every block's file with the kit's standard-cell netlist for the decoder, capacitance extraction, the LEF check, and the locked upper-corner row at slow_cold on the whole extracted channel with its 1 pF load.
+- `signoff/lesvia_core.toml`, `lesvia_cload.toml`, `lesvia_sf.toml` and `lesvia_testsw.toml` judge each drawn block alone: DRC, LVS, extraction and one row on the extracted block at every corner of its lock.
+- `signoff/lesvia.toml` judges the whole channel at the lock's five corners. Every block in its benches is the extraction of its own layout (the decoder's from the flow's GDS), so the benches see each block's parasitics but not the wires between the blocks, which only `signoff/lesvia_channel.toml` sees.
+
+@@SIGNOFF_RUNS@@
 
 ## Results
 
@@ -95,12 +98,12 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 
 | command | what it does |
 |---|---|
-| `make run` | installs the Python packages, draws the core and runs the whole channel at the typical corner (channel, ac, noise, power, testmode and loop benches), printing their figures |
-| `make test` | installs the Python packages, runs the project's own tests (pytest), draws the core, and runs `signoff run signoff/lesvia_core.toml` and then `signoff run signoff/lesvia.toml` over all five corners |
+| `make run` | installs the Python packages, draws the blocks, routes the decoder and runs the whole channel at the typical corner (channel, ac, noise, power, testmode and loop benches), printing their figures |
+| `make test` | installs the Python packages, runs the project's own tests (pytest), draws every block and the whole block with its LEF, and runs `signoff run` on the six configurations in `signoff/` side by side, printing each one's report in turn |
 
 `.ci/run` calls `make test`. `make run CORNER=fs_hot` runs another corner. The machine must have ngspice, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow), the SKY130 kit under `$PDK_ROOT` and the `signoff` command.
 
-`make test` also compiles the model (`make model`), takes the decoder through the flow (`make flow`) and retypes its routed netlist for the rebuilt check. Other targets, outside CI: `make logic` runs the decoder's benches alone, `make model-records` records 100 s of the model's output noise and its spectrum at tt, `make model-plot` draws the noise density of the transistors and the model, `make linearity` and `make psrr` record distortion and supply rejection, `make layout` draws the core, `make tables` regenerates the device tables and the plot, `make caps` retypes the capacitor array, `make powerup` records the output settling after a supply ramp at tt and fs_hot, `make noise-breakdown` prints the table above, and `make crossings` runs each block's shortest bench at the crossings of the ranges (ss and sf at 70 C, ff and fs at 0 C, the passives' high and low corners against the opposite transistor corner), 300 mismatch samples of the cmrr bench at tt, and the settle bench with the xn stack's junctions 10 % larger. `doc/design_notes.md` records its results.
+`make test` also compiles the model (`make model`), takes the decoder through the flow (`make flow`) and retypes its routed netlist for the rebuilt check. `make layout` draws the core and the three leaves, and `make channel` the whole block and its LEF (`make layout-plot` renders the two layout plots in `doc/`). Other targets, outside CI: `make logic` runs the decoder's benches alone, `make model-records` records 100 s of the model's output noise and its spectrum at tt, `make model-plot` draws the noise density of the transistors and the model, `make linearity` and `make psrr` record distortion and supply rejection, `make output` records out's idle level, its swing at 1.62 V and the converter's acquisition time at every corner, `make longrun` records three hours of the idle channel after a settle pulse at tt, fs_hot and sf_cold, `make settle-margin` runs the loop bench over 30 mismatch samples at fs_hot, `make tables` regenerates the device tables and the plot, `make caps` retypes the capacitor array, `make powerup` records the output settling after a supply ramp at tt and fs_hot, `make noise-breakdown` prints the table above, and `make crossings` runs each block's shortest bench at the crossings of the ranges (ss and sf at 70 C, ff and fs at 0 C, the passives' high and low corners against the opposite transistor corner), 300 mismatch samples of the cmrr bench at tt, and the settle bench with the xn stack's junctions 10 % larger. `doc/design_notes.md` records their results.
 
 ## Ports
 
@@ -114,7 +117,7 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 | test_short | digital in | high: both inputs shorted to vref; weak pull-down |
 | test_inject | digital in | high: inputs shorted and test_in reaches Ct; weak pull-down |
 | test_in | analog in | the tester's step, gain -Ct/Cf = -1 to out |
-| settle | digital in | high: both pseudo-resistors conduct and xp and xn return to vref; weak pull-down |
+| settle | digital in | high: both pseudo-resistors conduct, xp and xn return to vref and half of the output load moves to vref; weak pull-down |
 
 The core's own ports add vo (OTA output) and vfb (feedback end), which the channel joins, xp and xn (the floating nodes, for the noise bench), g (the pseudo-resistors' gate line), and the bias lines.
 
@@ -133,7 +136,7 @@ The core's own ports add vo (OTA output) and vfb (feedback end), which the chann
 | `scripts/` | table generator, capacitor generator, bench measurements, noise breakdown, crossings, model bench and records, datasheet table and plots |
 | `model/` | the Verilog-A model of the channel |
 | `rtl/`, `tb/`, `flow/` | the decoder's RTL, its benches, and its OpenROAD flow with the netlist typer |
-| `layout/` | the gdstk script of the core and its plot |
+| `layout/` | the device-drawing module, one gdstk script for each drawn block and one for the whole block, the Magic script of its LEF, and the plot scripts |
 | `signoff/` | configurations, the copies of the locked limits, and `pending` |
 | `doc/` | datasheet, design notes, design review table, device tables and plots |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` and planted-bug patches in `tests/faults/` |

@@ -254,3 +254,53 @@ The linearity bench drives a 100 Hz differential sine whose amplitude steps ever
 | 3 mV | 2.32 % | 1.80 % | 3.64 % | 0.91 % | 5.57 % |
 
 PSRR at 50 Hz is 76.4 dB at tt, 76.4 dB at slow_cold, 75.8 dB at fast_hot, 76.0 dB at sf_cold and 75.5 dB at fs_hot.
+
+## The drawn leaves
+
+The load, the follower and the test switches are each drawn by a short script of their own (`layout/lesvia_cload.py`, `lesvia_sf.py`, `lesvia_testsw.py`) with the device functions of `layout/devices.py`, which the core's script also uses. Each leaf uses li, met1 and met2 only and has its ports as met2 pins on its bottom edge, with the digital ones on its top edge, so the top cell reaches every pin with a straight met3 wire. Each leaf passes DRC in both decks, LVS and extraction in its own configuration, with one row on the extracted leaf at the five corners of its lock (signoff runs of 2026-12-26):
+
+| leaf | size (um) | row | worst figure | limit |
+|---|---|---|---|---|
+| lesvia_cload | 69.0 x 35.9 | cload_low, cload_high | 9.85 pF at fs_hot, 11.87 pF at sf_cold | 8.8 to 13.2 pF |
+| lesvia_sf | 17.2 x 24.7 | sf_pole | 1.25 MHz at fs_hot | at least 1 MHz |
+| lesvia_testsw | 231.1 x 26.0 | pulldown_short | 9.58 nA at slow_cold | 5 to 20 nA |
+
+The follower's row is its output pole with the 1 pF converter input, not its input range. The range, the highest vo at which the follower's gain is still 0.9, reaches 0.961 V at sf_cold on the schematic (bench block_sf), only 11 mV above vref plus the plan's 0.25 V of swing, so a row on it would hold by less than its own corner spread. The pole keeps about 25 % margin at every corner.
+
+The pull-down stacks of the test switches share diffusion between neighbouring devices, so each internal node has half the junction area that the schematic gives it. Only the stacks' leakage depends on it, and the schematic was left as it was.
+
+## The whole block
+
+`layout/lesvia_channel.py` places the core where its own script draws it and the leaves in one strip above it, from left to right the decoder, the test switches, the follower and the load. The analog wires run on met2 tracks in a channel between the core and the strip, the digital ones in a channel above the strip, and every port leaves on the left edge as a met2 pin, vdd and vss 2 um wide. The core's ports leave upwards on their met3 spines, except settle and settle_b: every path up from their spines crosses g's top track, so the decoder's settle lines come down a lane right of the load and meet the right ends of the core's settle tracks, above the rows. No digital wire crosses the capacitor array, xp, xn or g. The analog spines that leave upwards pass under the xn bus on met4 (about 0.05 fF each). The decoder's rails join vdd and vss through met4 extensions of its own straps.
+
+The block measures 461.3 x 297.7 um (0.137 mm2) and passes DRC, LVS, extraction and the LEF check in `signoff/lesvia_channel.toml`. Its upper corner at slow_cold, on the whole extracted channel with the 1 pF load, is 4761 Hz against 4804 Hz on the extracted core with the other blocks on their schematics (signoff run of signoff/lesvia_channel.toml, 2026-12-26). The extracted wiring of the whole block is 4.75 pF, against 4.72 pF before the load was split (below); the 0.9 % that the upper corner lost is the strip's wiring and the leaves' own extracted capacitance on vo.
+
+The first drawing of the top cell took each core port's x from its label less 0.2 um, but the core labels its spines at their centres, so every spine extension stood 0.2 um from its left neighbour (66 met3.2 errors in Magic, 5 m3.2 in KLayout). The extensions now sit on the spines' centres, and both decks are clean.
+
+## Abstract
+
+Magic's `lef write -hide` obstructs only the layers that a cell draws and, on each, only the box of what is drawn, so the first abstract left met4 and met5 open over most of the block and li1 and met1 open along its edges. The LEF script now paints Magic's obstruction layers over the whole boundary, from li1 through met5, before writing; each of those layers is then obstructed over the whole 137330 um2, with the 11 ports as pins on met2.
+
+## The decoder's layout
+
+The flow now places the decoder's pins on its top edge only (`PLACE_PINS_ARGS` in `flow/config.mk`), where the digital channel runs; the typed netlist came out unchanged and the worst slack moved from 0.621 to 0.619 ns. The flow inserts tap and fill cells and no decap cells, and signoff's extraction of the routed GDS in the models configuration matches the typed netlist with the kit's cell netlists, so the decoder takes its layout key there. A typed netlist with one buffer removed was refused in the same check, so the match is not vacuous.
+
+## Settle-mode margin over mismatch
+
+The settle-mode phase margin ended 0.9 deg above its 20 deg row at fs_hot. The loop bench was run at fs_hot over mismatch samples once, outside CI (`make settle-margin`, `signoff sim signoff/lesvia.toml loop --corner fs_hot --samples 30`). With all eight load gates on vo, the first nine samples gave 19.06 to 22.96 deg, sample 1 under the row; the run was stopped there and the design changed.
+
+The margin grows with the loop's unity-gain frequency in settle mode, which the load sets. Four of the eight gates of lesvia_cload now sit on a node vl, joined to vo by a transmission gate while settle is low and to vref while settle is high, so C_L halves in settle mode (5.47 to 5.66 pF against 9.85 to 11.87 pF, bench block_cload on the extracted leaf) and the switched half is at vref, where vo settles, when it returns at release. On the schematic at fs_hot the margin rose from 21.3 deg to 25.9 deg with three gates switched and 28.4 deg with four. Normal operation is unchanged, apart from each switch's resistance in series with its half of the load, a zero above 5 MHz.
+
+@@MARGIN@@
+
+## Three hours idle
+
+@@LONGRUN@@
+
+## Output level, swing and acquisition
+
+@@OUTPUT@@
+
+## CI time
+
+@@CI@@
