@@ -47,7 +47,7 @@ option method=gear
 echo "gmin_s = $gmin_value"
 
 * settled state with settle high, as the settle bench leaves it
-optran 0 0 0 20u 80m 0
+optran 0 0 0 50u 40m 0
 op
 if v(xdut.settle_buffered) < 0.9*v(vdd)
   echo "error: settle is not high in the operating point"

@@ -23,10 +23,10 @@ vti tid 0 0
 rti tid test_inject 10k
 rtin vref test_in 10k
 
-* settle pin: the coupling capacitor turns the step at power-up into a pulse of about 40 ms, which
+* settle pin: the coupling capacitor turns the step at power-up into a pulse of about 20 ms, which
 * the operating point's transient applies; vsl at vdd holds the pin high for the settle-mode run
 vse sed 0 {vdd}
-cse sed sep 60n
+cse sed sep 30n
 rsd sep slo 1meg
 vsl slo 0 0
 rse sep settle 10k
@@ -65,8 +65,8 @@ echo "gmin_s = $gmin_value"
 
 * settled state
 * with g at vdd the floating nodes have no usable dc solution, so every operating point is the
-* end of an 80 ms transient from power-up that applies the settle pulse and releases it
-optran 0 0 0 20u 80m 0
+* end of a 40 ms transient from power-up that applies the settle pulse and releases it
+optran 0 0 0 50u 40m 0
 
 * normal mode
 op

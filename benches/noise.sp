@@ -26,9 +26,9 @@ rts tsd test_short 10k
 vti tid 0 0
 rti tid test_inject 10k
 * settle pin: the source steps to vdd at power-up and the coupling capacitor makes a pulse of
-* about 40 ms, which the operating point's transient applies before the analyses
+* about 20 ms, which the operating point's transient applies before the analyses
 vse sed 0 {vdd}
-cse sed sep 60n
+cse sed sep 30n
 rsd sep 0 1meg
 rse sep settle 10k
 rtin vref test_in 10k
@@ -49,12 +49,12 @@ vyn_far yn_far 0 dc 0.7
 vyn_gate yn_gate 0 dc {vdd}
 xcopy_n yn_near yn_far yn_gate lesvia_pseudores
 
-* ties that hold the copies' wells and internal nodes at their far end for the first 60 ms of the
+* ties that hold the copies' wells and internal nodes at their far end for the first 30 ms of the
 * settling transient, then let go; the gate's start-up charge would otherwise stay on those nodes
 * below 70 C, away from equilibrium, where the real part of the admittance reads negative
-* at 80 ms each tie conducts about 1e-23 S
+* at 40 ms each tie conducts about 1e-23 S
 vhold hold_source 0 dc 1
-chold hold_source hold 1u
+chold hold_source hold 0.5u
 rhold hold 0 20k
 .subckt stack_tie node end hold
 btie node end i = 1e-9*(v(node)-v(end))*0.5*(1+tanh((v(hold)-0.05)/0.002))
@@ -94,8 +94,8 @@ echo "gmin_s = $gmin_value"
 
 * settled state
 * with g at vdd the floating nodes have no usable dc solution, so every operating point of the
-* channel is the end of an 80 ms transient from power-up that applies the settle pulse and releases it
-optran 0 0 0 20u 80m 0
+* channel is the end of a 40 ms transient from power-up that applies the settle pulse and releases it
+optran 0 0 0 50u 40m 0
 set prefix = noise
 set spectrum = noise_normal.txt
 foreach mode 1 2

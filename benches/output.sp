@@ -27,7 +27,7 @@ rtsa low tsa 10k
 rtia low tia 10k
 rtna vref tina 10k
 vsea seda 0 {vdd}
-csea seda sepa 60n
+csea seda sepa 30n
 rsda sepa 0 1meg
 rsea sepa sea 10k
 xa vdda 0 inpa inna vref iba outa tsa tia tina sea lesvia_channel
@@ -55,7 +55,7 @@ rtsb low tsb 10k
 rtib low tib 10k
 rtnb vref tinb 10k
 vseb sedb 0 1.62
-cseb sedb sepb 60n
+cseb sedb sepb 30n
 rsdb sepb 0 1meg
 rseb sepb seb 10k
 xb vddb 0 inpb innb vref ibb outb tsb tib tinb seb lesvia_channel
@@ -77,7 +77,7 @@ option method=gear
 echo "gmin_s = $gmin_value"
 
 * settled state, with the settle pulse ended
-optran 0 0 0 20u 80m 0
+optran 0 0 0 50u 40m 0
 op
 if abs(v(xa.vo) - v(vref)) > 0.05 | abs(v(xb.vo) - v(vref)) > 0.05
   echo "error: no operating point, vo is not at vref"

@@ -24,9 +24,9 @@ rts tsd test_short 10k
 vti tid 0 0
 rti tid test_inject 10k
 * settle pin: the source steps to vdd at power-up and the coupling capacitor makes a pulse of
-* about 40 ms, which the operating point's transient applies before the analyses
+* about 20 ms, which the operating point's transient applies before the analyses
 vse sed 0 {vdd}
-cse sed sep 60n
+cse sed sep 30n
 rsd sep 0 1meg
 rse sep settle 10k
 rtin vref test_in 10k
@@ -54,8 +54,8 @@ echo "gmin_s = $gmin_value"
 
 * settled state
 * with g at vdd the floating nodes have no usable dc solution, so every operating point is the
-* end of an 80 ms transient from power-up that applies the settle pulse and releases it
-optran 0 0 0 20u 80m 0
+* end of a 40 ms transient from power-up that applies the settle pulse and releases it
+optran 0 0 0 50u 40m 0
 
 op
 if abs(v(xdut.vo) - v(vref)) > 0.05

@@ -99,9 +99,9 @@ option method=gear
 echo "gmin_s = $gmin_value"
 
 * settled state
-* the operating point is the end of an 80 ms transient from power-up with settle high, so the
+* the operating point is the end of a 40 ms transient from power-up with settle high, so the
 * transient below starts in settle mode and its first release at 1 ms leaves the settled state
-optran 0 0 0 20u 80m 0
+optran 0 0 0 50u 40m 0
 
 op
 let offsets = vector(8)
@@ -144,7 +144,8 @@ set t_1s = "$&t_1s"
 set t_end = "$&t_end"
 
 save v(outa) v(outb) v(outc) v(outd) v(vref) v(sed) v(xa.xp) v(xb.xp) v(xc.xp) v(xd.xp) v(xa.xn) v(xb.xn) v(xc.xn) v(xd.xn) v(xb.vo)
-tran 20u $t_end 0 200u
+* steps of up to 1 ms through the quiet seconds; against 200 us they moved every figure by under 0.04 mV
+tran 20u $t_end 0 1m
 wrdata settle.txt v(sed) v(vref) v(outa) v(outb) v(outc) v(outd) v(xb.xp) v(xb.xn) v(xa.xn)
 
 * a failed measure keeps the value set here

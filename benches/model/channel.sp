@@ -17,9 +17,9 @@ vts tsd 0 0
 rts tsd test_short 10k
 vti tid 0 0
 rti tid test_inject 10k
-* settle pulse of about 40 ms from power-up, which the operating point's transient applies
+* settle pulse of about 20 ms from power-up, which the operating point's transient applies
 vse sed 0 {vdd}
-cse sed sep 60n
+cse sed sep 30n
 rsd sep 0 1meg
 rse sep settle 10k
 rtin vref test_in 10k
@@ -40,10 +40,10 @@ vyn_far yn_far 0 dc 0.7
 vyn_gate yn_gate 0 dc {vdd}
 xcopy_n yn_near yn_far yn_gate lesvia_pseudores
 
-* the copies' inner nodes are tied to their far end for the first 60 ms of the transient, so that the
+* the copies' inner nodes are tied to their far end for the first 30 ms of the transient, so that the
 * gates' start-up charge leaves them; below 70 C it would stay and turn Re(Y) negative
 vhold hold_source 0 dc 1
-chold hold_source hold 1u
+chold hold_source hold 0.5u
 rhold hold 0 20k
 .subckt stack_tie node end hold
 btie node end i = 1e-9*(v(node)-v(end))*0.5*(1+tanh((v(hold)-0.05)/0.002))
@@ -80,7 +80,7 @@ option gmin=$gmin_value
 option itl1=10000
 
 * settled state after the settle pulse
-optran 0 0 0 20u 80m 0
+optran 0 0 0 50u 40m 0
 op
 if abs(v(xdut.vo) - v(vref)) > 0.05
   echo "error: no operating point, vo is not at vref"

@@ -36,7 +36,7 @@ Each input sees 100 MIM units of 200 fF (Cin, 20 pF), and the feedback capacitor
 | test_short | digital input | high: both inputs shorted to vref; weak pull-down |
 | test_inject | digital input | high: inputs shorted and test_in reaches Ct; weak pull-down |
 | test_in | analog input | the tester's step, held at vref outside the step test |
-| settle | digital input | high: both pseudo-resistors conduct and the floating nodes return to vref; weak pull-down |
+| settle | digital input | high: both pseudo-resistors conduct, the floating nodes return to vref and half of the output load moves to vref; weak pull-down |
 
 The three digital pins are static. An open pin reads as low, because each carries a pull-down of about 10 nA while it is high.
 
@@ -47,7 +47,7 @@ The three digital pins are static. An open pin reads as low, because each carrie
 | 0 | 0 | 0 | normal: out = vref + offset + 100 (in_p - in_n) in band |
 | 1 | 0 | 0 | noise floor: inputs shorted to vref, out carries the channel's own noise |
 | x | 1 | 0 | step test: inputs shorted, out moves by -Ct/Cf = -1 (0 dB) times the step on test_in |
-| x | x | 1 | settle: the lower corner rises to kilohertz and every stored charge on Cf and the floating nodes drains |
+| x | x | 1 | settle: the lower corner rises to kilohertz, every stored charge on Cf and the floating nodes drains, and half of the output load moves to vref |
 
 The decoder gives short = test_short or test_inject, inject = test_inject, and buffers settle. In the step test the designed gain is the normal gain scaled by Ct/Cin = 1/100. The measured gain of a 20 mV step is -0.967 to -0.971 over the five corners (bench channel), 0.26 dB below 0 dB because the normal gain itself is 39.7 dB, and the test-mode gain matches the scaled normal gain within 0.008 dB (bench testmode).
 
@@ -124,7 +124,7 @@ The supply rejection at 50 Hz, the differential gain over the gain from vdd to o
 
 Power-up. Raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Out comes within 50 mV of its operating point 89 us after a 10 us supply ramp at tt and 136 us at fs_hot (`make powerup`, 2026-12-25), but xp and xn start wherever the ramp leaves them and, without the pulse, return through the pseudo-resistors over minutes.
 
-Electrode events. After lead-on, a motion step or any input common step, and after every change of the test pins, apply a settle pulse of 20 ms. Out is then within 0.1 mV of its settled level 10 ms after release, and the release itself steps out by under 1 mV (rows above).
+Electrode events. After lead-on, a motion step or any input common step, and after every change of the test pins, apply a settle pulse of 20 ms. Out is then within 0.1 mV of its settled level 10 ms after release, and the release itself steps out by under 1 mV (rows above). While settle is high, half of the output load sits at vref instead of vo, which doubles the loop's bandwidth in that mode and holds its phase margin above 20 degrees over mismatch. vref therefore takes that half's charge when the pulse starts, about 5.5 pF times the distance of vo from vref.
 
 Noise floor test. With the inputs idle, raise test_short, apply a settle pulse, and read out. The noise with the input pins open agrees with the normal-mode noise within 0.4 % at every corner (row above).
 
@@ -155,9 +155,24 @@ The decoder `lesvia_testctl` is written in SystemVerilog (`rtl/lesvia_testctl.sv
 
 The decoder is combinational and timed against a 10 ns virtual tester clock with 4 ns input and output delays, a buf_2 driver on each pin and 100 fF on each output. Over the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate, the routed block has a worst slack of 0.621 ns and no routing violation (bench flow). Its testbench drives every pin combination from every other and a power-up with open pins and pull-downs, with no failure, and one ngspice run with the RTL in d_cosim drives the Verilog-A model through the four modes and checks the gain of each (bench logic). Both are from the signoff run of 2026-12-25.
 
-## Layout
+## Hard block
 
-The core (capacitor array, OTA, bias, both pseudo-resistors and the settle driver) measures 459.8 x 216.5 um. The capacitor array is common-centroid with a ring of dummy units, and the input pair is interdigitated. The load capacitor, follower, test switches and decoder are not drawn yet.
+The channel is delivered as the cell `lesvia_channel`, 461.3 x 297.7 um (0.137 mm2). The core (capacitor array, OTA, bias, pseudo-resistors and settle driver, 459.8 x 216.5 um) fills the lower part, with its common-centroid capacitor array on the left and the transistor rows on the right. The strip above it holds, from left to right, the decoder, the test switches, the follower and the output load, so that no digital wire crosses the capacitor array, the floating nodes xp and xn, or the pseudo-resistors' gate line g. vss alone ties the substrate.
+
+Every port is a met2 pin on the left edge. vdd and vss are 2 um wide, the others 0.4 um.
+
+| pin | y of its centre (um) | pin | y of its centre (um) |
+|---|---|---|---|
+| vss | 219.05 | ibias | 231.45 |
+| vdd | 222.65 | test_in | 233.85 |
+| in_n | 225.45 | out | 235.05 |
+| in_p | 226.65 | test_short | 295.05 |
+| vref | 227.85 | test_inject | 296.25 |
+| | | settle | 297.45 |
+
+The LEF abstract (`make channel`, written by Magic into `build/layout/lesvia_channel.lef`) is of CLASS BLOCK, with each pin on its own net's metal and obstructions over the whole block on li1 and met1 through met5. No wire of the chip may cross the channel: a 1.8 V edge coupled through 0.1 fF onto the 21 pF of xp moves it by 9 uV, which the channel amplifies like an input of 9 uV, three times its noise floor.
+
+![the whole block with its leaves](lesvia_channel_layout.png)
 
 ![the drawn core](lesvia_core_layout.png)
 
