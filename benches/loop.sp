@@ -90,7 +90,9 @@ ac dec 20 0.1 1e7
 wrdata loop_current.txt v(vo) i(vinj)
 
 * settle mode, pin held high
+* the stacks conduct, so the operating point is well posed and Newton's method is tried first
 alter vsl dc=$vdd_level
+optran 1 1 1 50u 40m 0
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 op

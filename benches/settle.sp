@@ -99,9 +99,10 @@ option method=gear
 echo "gmin_s = $gmin_value"
 
 * settled state
-* the operating point is the end of a 40 ms transient from power-up with settle high, so the
-* transient below starts in settle mode and its first release at 1 ms leaves the settled state
-optran 0 0 0 50u 40m 0
+* With settle high the stacks conduct and the operating point is well posed, so Newton's method
+* is tried before a 40 ms transient from power-up; the transient below starts in settle mode and
+* its first release at 1 ms leaves the settled state.
+optran 1 1 1 50u 40m 0
 
 op
 let offsets = vector(8)

@@ -117,7 +117,7 @@ Attempt 3: the pair at w=240 l=2, 1.6 times the first cut's gate area, an even c
 
 ## Operating point with the gates at vdd
 
-With the stacks' gates at vdd, the channel's operating point at tt failed Newton, gmin and source stepping, and ngspice's fallback left vo away from vref (bench ac, tt). An operating point with settle low taken after one with settle high converged to xp 0.735 V, xn 0.806 V and vo 0.473 V, with the stacks' internal nodes at 1.31 to 1.46 V, and an abstol of 1e-20 A gave the same point. With g at vdd the stacks carry femtoamperes and their wells float up, so that DC solution is a balance reached over minutes, not the state that a settle pulse leaves. Every bench therefore takes its operating point from ngspice's transient operating point (`optran 0 0 0 20u 80m 0`), an 80 ms transient from power-up in which a 60 nF coupling capacitor turns the settle source's step into a pulse of about 40 ms. The benches check that the buffered settle line is low and that vo is at vref, and xp then sits within 0.1 mV of vref at every corner (bench ac).
+With the stacks' gates at vdd, the channel's operating point at tt failed Newton, gmin and source stepping, and ngspice's fallback left vo away from vref (bench ac, tt). An operating point with settle low taken after one with settle high converged to xp 0.735 V, xn 0.806 V and vo 0.473 V, with the stacks' internal nodes at 1.31 to 1.46 V, and an abstol of 1e-20 A gave the same point. With g at vdd the stacks carry femtoamperes and their wells float up, so that DC solution is a balance reached over minutes, not the state that a settle pulse leaves. Every bench therefore takes its operating point from ngspice's transient operating point (`optran 0 0 0 50u 40m 0`), a 40 ms transient from power-up in which a 30 nF coupling capacitor turns the settle source's step into a pulse of about 20 ms. Until the whole channel was drawn it was an 80 ms transient with 20 us steps and a 40 ms pulse (CI time, below). The benches check that the buffered settle line is low and that vo is at vref, and xp then sits within 0.1 mV of vref at every corner (bench ac).
 
 The Newton operating point of the channel bench with settle high was correct in a plain ngspice run but converged to xp at -2.2e12 V at tt under the start-up file that signoff writes. The cause was not found, so the transient benches use the transient operating point as well.
 
