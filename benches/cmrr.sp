@@ -53,23 +53,20 @@ echo "gmin_s = $gmin_value"
 
 * settled state
 * with g at vdd the floating nodes have no usable dc solution, so every operating point is the
-* end of a 40 ms transient from power-up that applies the settle pulse and releases it
+* end of a 40 ms transient from power-up that applies the settle pulse and releases it; each ac
+* run takes its own, so the bench runs no separate op and checks the point by the gain instead
 optran 0 0 0 50u 40m 0
-
-op
-if abs(v(xdut.vo) - v(vref)) > 0.05
-  echo "error: no operating point, vo is not at vref"
-  quit 1
-end
-if v(xdut.settle_buffered) > 0.1*v(vdd)
-  echo "error: the settle pulse did not end before the operating point"
-  quit 1
-end
 
 * differential, 1 V between the pins
 ac lin 1 50 50
 let differential = mag(v(out))
 set differential_gain = "$&differential"
+* with vo away from vref, or settle still high (a lower corner in kilohertz), the gain at 50 Hz
+* falls far from the midband gain of 100
+if differential < 80 | differential > 120
+  echo "error: the differential gain at 50 Hz is $&differential, not near 100: no working operating point"
+  quit 1
+end
 
 * common mode, 0.5 V on both pins; the 1 V differential run above is scaled to match
 alter @vsn[acphase] = 0

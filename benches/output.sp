@@ -32,6 +32,19 @@ rsda sepa 0 1meg
 rsea sepa sea 10k
 xa vdda 0 inpa inna vref iba outa tsa tia tina sea lesvia_channel
 
+* channel c, the same as channel a without the converter: the reference that out is read against,
+* because at fs_hot vo still drifts by about 2 uV/ms after the operating point's settle pulse
+ibc ibc 0 250n
+rspc vref inpc 10k
+rsnc vref innc 10k
+rtsc low tsc 10k
+rtic low tic 10k
+rtnc vref tinc 10k
+csec seda sepc 30n
+rsdc sepc 0 1meg
+rsec sepc sec 10k
+xc vdda 0 inpc innc vref ibc outc tsc tic tinc sec lesvia_channel
+
 * sampling switch and reset, kit devices driven with 10 ns edges
 vphi phi 0 pwl(0 0 {tsample} 0 {tsample + 10n} {vdd})
 vphib phib 0 pwl(0 {vdd} {tsample} {vdd} {tsample + 10n} 0)
@@ -79,7 +92,7 @@ echo "gmin_s = $gmin_value"
 * settled state, with the settle pulse ended
 optran 0 0 0 50u 40m 0
 op
-if abs(v(xa.vo) - v(vref)) > 0.05 | abs(v(xb.vo) - v(vref)) > 0.05
+if abs(v(xa.vo) - v(vref)) > 0.05 | abs(v(xb.vo) - v(vref)) > 0.05 | abs(v(xc.vo) - v(vref)) > 0.05
   echo "error: no operating point, vo is not at vref"
   quit 1
 end
@@ -88,23 +101,20 @@ if v(xa.settle_buffered) > 0.1*v(vdda) | v(xb.settle_buffered) > 0.1*v(vddb)
   quit 1
 end
 let out_idle_v = v(outa)
-let vo_idle = v(xa.vo)
 let out_idle_162_v = v(outb)
 echo "out_idle_v = $&out_idle_v"
 echo "out_idle_162_v = $&out_idle_162_v"
 
 * levels as variables, because vectors stay behind in the operating point's plot
-set out_idle = "$&out_idle_v"
-set vo_idle = "$&vo_idle"
 set out_idle_162 = "$&out_idle_162_v"
 
-save v(outa) v(xa.vo) v(samp) v(outb) v(vdda)
+save v(outa) v(xa.vo) v(outc) v(xc.vo) v(samp) v(outb) v(vdda)
 tran 1u 90m 0 20u
 
-* acquisition: out back within half an lsb of a 12-bit converter over the supply
+* acquisition: out back within half an lsb of a 12-bit converter over the supply, against channel c
 let half_lsb = v(vdda)[0] / 8192
-let error = abs(v(outa) - $out_idle)
-let kick = abs(v(xa.vo) - $vo_idle)
+let error = abs(v(outa) - v(outc))
+let kick = abs(v(xa.vo) - v(xc.vo))
 let t_acq = -1
 let vo_kick = -1
 let out_dip = -1

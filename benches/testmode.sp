@@ -78,13 +78,14 @@ alter vti dc=$vdd_level
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 alter @vtin[acmag] = 1
-op
-if v(xdut.inject) < 0.9*v(vdd)
-  echo "error: test_inject did not reach the switches"
-  quit 1
-end
 ac lin 1 100 100
 let inject = mag(v(out))
+* the ac run takes its own operating point, so the decoder is checked by the gain: with inject low
+* Ct sits on vref and test_in meets only an open switch
+if inject < 0.5
+  echo "error: test_inject did not reach the switches, the gain from test_in is $&inject"
+  quit 1
+end
 
 * Ct/Cin is exactly 1/100 by construction: one unit against a hundred
 let designed_db = 20*log10($normal_gain/100)
