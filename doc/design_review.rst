@@ -15,18 +15,18 @@ The channel plan was reviewed against the specification before design work began
    * - R1
      - The pseudo-resistance rises to 1e14 ohm at tt and over 1e15 ohm when cold, so a sweep from 10 mHz finds no lower corner, and the default gmin of 1e-12 S would itself set f_low near 1 Hz.
      - blocker
-     - The ac bench sweeps from 1e-7 Hz, fails when its first point is not 3 dB below the peak, runs at 1e-21 S (1e-14 S at 0 C, where ngspice finds no lower operating point) and prints xp, xn and vo against vref.
+     - The ac bench sweeps from 1e-12 Hz (from 1e-7 Hz until the extracted core moved its lower corner below that), fails when its first point is not 3 dB below the peak, runs at 1e-21 S (1e-14 S at 0 C, where ngspice finds no lower operating point) and prints xp, xn and vo against vref.
      - ac bench at every corner; the gmin decade runs in the design notes
    * - R2
      - Flicker noise integrated as ln 1000 instead of with the kit's exponents, and the fold sinks left out, put the noise at or over 5 uVrms at 70 C.
      - serious
      - Input pair of 300 um2 of gate each, sized from the noise tables, later doubled to 600 um2 for the stretch row; sinks as long series stacks. The sinks' gm is 0.45 of the pair's rather than a fifth, for output headroom.
-     - noise bench at every corner (2.70 uVrms worst, signoff run of 2026-12-25); per-device breakdown at tt and fs_hot in the README
+     - noise bench at every corner (2.70 uVrms worst, clean-clone run of 2026-12-26); per-device breakdown at tt and fs_hot in the README
    * - R3
      - At 1.62 V and 0 C the lvt pair's sources sit near 1.4 V, so a cascoded tail and a follower above vref = 0.75 V run out of room.
      - serious
      - Pair well tied to its sources, vref = 0.7 V, a single-level tail, a wide lvt follower in weak inversion, pseudo-resistor in pfet_01v8.
-     - headroom row (block_bias, 54.9 mV worst, signoff run of 2026-12-25) at every corner
+     - headroom row (block_bias, 54.9 mV worst, clean-clone run of 2026-12-26) at every corner
    * - R4
      - A mode change leaves a step on Cf that decays only through the pseudo-resistor, for seconds at 70 C and hours when cold.
      - serious
@@ -41,7 +41,7 @@ The channel plan was reviewed against the specification before design work began
      - A 70 dB OTA leaves a loop gain of 29.5 dB, under the 30 dB row.
      - minor
      - OTA of at least 76 dB at 10 Hz at every corner.
-     - ota_gain row (block_ota, 78.9 dB worst, signoff run of 2026-12-25); loop bench
+     - ota_gain row (block_ota, 78.9 dB worst, clean-clone run of 2026-12-26); loop bench
    * - R7
      - A single voltage injection at vo reads the loop wrong, because the cascode output impedance is a hundred times that of C_L.
      - minor
@@ -56,7 +56,7 @@ The channel plan was reviewed against the specification before design work began
      - The MIM mismatch was taken as 0.47 % per unit instead of 0.047 %.
      - minor
      - Figure corrected; no design change.
-     - cmrr bench, 30 samples (86.5 dB worst, signoff run of 2026-12-25)
+     - cmrr bench, 30 samples (86.5 dB worst, clean-clone run of 2026-12-26)
    * - R10
      - Corners, mismatch and the drawn core together are larger than one piece of work.
      - minor
@@ -71,12 +71,12 @@ The channel plan was reviewed against the specification before design work began
      - If the input shorts never close, the noise bench still passes because it ties the inputs to vref itself, and the tester with open pins reads the OTA noise 16 times low.
      - serious
      - The noise bench runs a second time with test_short high and the input pins open, and fails unless the two input-referred figures agree within 15 %.
-     - short_noise row (noise bench, 0.41 % worst, signoff run of 2026-12-25) at every corner
+     - short_noise row (noise bench, 0.39 % worst, clean-clone run of 2026-12-26) at every corner
    * - S3
      - No configuration of kind analog holds the drawn core to DRC, LVS and an extracted f_high, so a core with an LVS mismatch or an extracted f_high under 2 kHz would pass the models table.
      - serious
      - signoff/lesvia_core.toml, of kind analog, with DRC in both decks, LVS, extraction and f_high at slow_cold on the extracted core inside the channel with its 1 pF load.
-     - signoff run of signoff/lesvia_core.toml (4804 Hz, 2026-12-25); planted fault layout_centre_order (LVS)
+     - signoff run of signoff/lesvia_core.toml (4792 Hz, clean-clone run of 2026-12-26), and of signoff/lesvia_channel.toml on the whole extracted block (4761 Hz, same run); planted fault layout_centre_order (LVS)
    * - F1
      - A 300 mV differential electrode step leaves out at a rail for over 5 s at tt and fs_hot, because xp settles with R (Cin + Cf), and a 0.5 V common step turns the OTA off at sf_cold. Every row passed, because every bench started from the operating point.
      - blocker
@@ -86,7 +86,7 @@ The channel plan was reviewed against the specification before design work began
      - The kit's junctions carry no noise in ngspice, so the noise row left out the pseudo-resistors, which conduct through their junctions.
      - serious
      - The noise bench adds 4kT Re(Y) of each stack through the transimpedance from xp and xn to out, from .ac runs in the same deck, and prints the figure with and without it. The row is judged on the sum.
-     - noise bench at every corner (the stacks add 0.07 uVrms at tt and 0.40 to 0.44 uVrms at fs_hot and fast_hot, signoff run of 2026-12-25); tests/test_lesvia_measure.py on an RC ladder with a known answer
+     - noise bench at every corner (the stacks add 0.07 uVrms at tt and 0.40 to 0.44 uVrms at fs_hot and fast_hot, clean-clone run of 2026-12-26); tests/test_lesvia_measure.py on an RC ladder with a known answer
    * - F3
      - The loop bench wrote out the core's children, and the block benches read device operating points inside the core, so the loop would never be measured on the extracted core and the probes would fail on renumbered devices.
      - serious
@@ -111,7 +111,7 @@ The channel plan was reviewed against the specification before design work began
      - With their gates low, narrow pfet_01v8 stacks conduct too weakly with the source at vref (200 Mohm at tt, 2.4 Gohm at sf_cold), so no pulse of 20 ms settles xp.
      - blocker
      - Stacks in pfet_01v8_lvt at l=0.5 with the same junction areas, and g_on from a replica with about 10 nA, the same for both stacks. R_on is 2.0e7 to 6.4e7 ohm over the corners.
-     - settle bench; settle-mode phase margin row (20.9 deg worst, fs_hot, signoff run of 2026-12-25)
+     - settle bench; settle-mode phase margin row (27.6 deg worst, fs_hot, clean-clone run of 2026-12-26); 30 mismatch samples at fs_hot, 25.0 deg worst (make settle-margin, 2026-12-26)
    * - C5
      - At release each gate pumps its channel and accumulation charge into the wells, which drains into xp and xn over seconds. The two sides cancel only as well as the stacks match, and the kit's mismatch varies neither junction nor gate area.
      - serious

@@ -53,7 +53,7 @@ The decoder gives short = test_short or test_inject, inject = test_inject, and b
 
 ## Electrical characteristics
 
-Over the five corners of the table below unless a condition says otherwise, vref = 0.7 V, ibias = 250 nA, out loaded with 1 pF. Figures come from the signoff run of `signoff/lesvia.toml` of 2026-12-25, with the drawn core extracted (capacitance only) inside the channel, and the load capacitor, follower, test switches and decoder on their schematics, except the rows marked schematic block, whose benches hold one block from its own file. The table is typed by `scripts/datasheet_table.py` from that run's values.
+Over the five corners of the table below unless a condition says otherwise, vref = 0.7 V, ibias = 250 nA, out loaded with 1 pF. Figures come from the signoff run of `signoff/lesvia.toml` in the clean-clone run of `.ci/run` of 2026-12-26. Every block in those benches is the extraction of its own layout (capacitance only): the core, the load, the follower and the test switches from their drawings and the decoder from the flow's GDS. The benches therefore see each block's own parasitics but not the wires between the blocks, which only the whole block's configuration sees (below). The rows marked schematic block hold one block from its own file, and those marked extracted block one extracted block alone. The table is typed by `scripts/datasheet_table.py` from that run's values.
 
 | corner | process | vdd (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -65,39 +65,42 @@ Over the five corners of the table below unless a condition says otherwise, vref
 
 | parameter | condition | min | typ (tt) | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| midband gain | peak of the .ac response, in_p - in_n to out | 39.72 | 39.75 | 39.8 | dB | 39 to 41 | extracted core in the channel |
-| lower -3 dB corner | settle low; cold corners at gmin 1e-14 S give an upper bound | 2.084e-08 | 2.084e-08 | 0.00147 | Hz | at most 1 | extracted core in the channel |
-| upper -3 dB corner | 1 pF converter load | 4418 | 4691 | 4804 | Hz | at least 2000 | extracted core in the channel |
-| input-referred noise, 1 Hz to 1 kHz | inputs at vref through 100 ohm, pseudo-resistors' noise counted | 2.518 | 2.577 | 2.697 | uVrms | at most 5 | extracted core in the channel |
-| noise with test_short high against normal mode | input pins open | 0.09483 | 0.1307 | 0.4094 | % | -15 to 15 | extracted core in the channel |
-| CMRR at 50 Hz | 30 fixed-seed mismatch samples at tt, MIM mismatch included | 86.52 | 91 (median) | 104.7 | dB | at least 44 | extracted core in the channel |
-| supply power | vdd 1.8 V, reference current included | 10.3 | 10.3 | 10.3 | uW | at most 12 | extracted core in the channel |
-| test-mode gain error | test_inject high, against the normal gain times Ct/Cin | -0.00776 | -0.006649 | -0.005869 | dB | -0.5 to 0.5 | extracted core in the channel |
-| transient gain | 1 mV differential sine at 500 Hz with the test sequence | 39.66 | 39.7 | 39.7 | dB | 39 to 41 | extracted core in the channel |
-| phase margin | loop broken between vo and vfb | 90.12 | 90.17 | 90.29 | deg | at least 60 | extracted core in the channel |
-| loop gain at 10 Hz | loop broken between vo and vfb | 40.42 | 42.54 | 42.77 | dB | at least 30 | extracted core in the channel |
-| phase margin with settle high | loop broken between vo and vfb | 20.88 | 32.74 | 38.94 | deg | at least 20 | extracted core in the channel |
-| out 10 ms after a 20 ms settle pulse | worst of a 300 mV differential and 0.5 V common steps | -0.0001 | 0 | 0.079 | mV | -10 to 10 | extracted core in the channel |
-| out 1 s after the settle pulse | the same steps | -0.0153 | 0.011 | 0.084 | mV | -10 to 10 | extracted core in the channel |
-| step of out at the release of settle | worst of four channels | -0.9092 | -0.857 | -0.7475 | mV | -20 to 20 | extracted core in the channel |
-| xp against vref after the pulse | settle low, the second after release | 0.03048 | 0.03048 | 1.867 | mV | at most 50 | extracted core in the channel |
+| midband gain | peak of the .ac response, in_p - in_n to out | 39.72 | 39.75 | 39.79 | dB | 39 to 41 | extracted blocks in the channel |
+| lower -3 dB corner | settle low; cold corners at gmin 1e-14 S give an upper bound | 2.397e-08 | 2.397e-08 | 0.001826 | Hz | at most 1 | extracted blocks in the channel |
+| upper -3 dB corner | 1 pF converter load | 4388 | 4656 | 4768 | Hz | at least 2000 | extracted blocks in the channel |
+| input-referred noise, 1 Hz to 1 kHz | inputs at vref through 100 ohm, pseudo-resistors' noise counted | 2.518 | 2.577 | 2.696 | uVrms | at most 5 | extracted blocks in the channel |
+| noise with test_short high against normal mode | input pins open | 0.09481 | 0.1321 | 0.3946 | % | -15 to 15 | extracted blocks in the channel |
+| CMRR at 50 Hz | 30 fixed-seed mismatch samples at tt, MIM mismatch included | 86.52 | 90.98 (median) | 104.7 | dB | at least 44 | extracted blocks in the channel |
+| supply power | vdd 1.8 V, reference current included | 10.3 | 10.3 | 10.3 | uW | at most 12 | extracted blocks in the channel |
+| test-mode gain error | test_inject high, against the normal gain times Ct/Cin | -0.007697 | -0.007206 | -0.005871 | dB | -0.5 to 0.5 | extracted blocks in the channel |
+| transient gain | 1 mV differential sine at 500 Hz with the test sequence | 39.66 | 39.7 | 39.7 | dB | 39 to 41 | extracted blocks in the channel |
+| phase margin | loop broken between vo and vfb | 90.12 | 90.18 | 90.3 | deg | at least 60 | extracted blocks in the channel |
+| loop gain at 10 Hz | loop broken between vo and vfb | 40.45 | 42.53 | 42.77 | dB | at least 30 | extracted blocks in the channel |
+| phase margin with settle high | loop broken between vo and vfb | 27.63 | 43.54 | 51.18 | deg | at least 20 | extracted blocks in the channel |
+| out 10 ms after a 20 ms settle pulse | worst of a 300 mV differential and 0.5 V common steps | -0.0002 | 0 | 0.066 | mV | -10 to 10 | extracted blocks in the channel |
+| out 1 s after the settle pulse | the same steps | -0.032 | -0.004 | 0.06 | mV | -10 to 10 | extracted blocks in the channel |
+| step of out at the release of settle | worst of four channels | -0.952 | -0.888 | -0.7912 | mV | -20 to 20 | extracted blocks in the channel |
+| xp against vref after the pulse | settle low, the second after release | 0.03657 | 0.03657 | 1.543 | mV | at most 50 | extracted blocks in the channel |
 | OTA open-loop gain at 10 Hz | with its bias, load and follower | 78.95 | 80.49 | 80.67 | dB | at least 76 | schematic block |
 | pseudo-resistance of one stack | ends at vref, gate at vdd | 2.685e+13 | 2.465e+15 | 2.465e+15 | ohm | at least 2.5e+12 | schematic block |
 | smallest Vds less Vdsat | signal-path devices of the OTA and follower | 54.95 | 65.65 | 72.49 | mV | at least 0 | schematic block |
-| pull-down current of a test pin | pin held at vdd (test_short, test_inject and settle alike) | 9.578 | 10.15 | 10.78 | nA | 5 to 20 | schematic block |
-| output load at vo = 0.4 V |  | 9.768 | 10.27 | 10.51 | pF | 8.8 to 13.2 | schematic block |
-| output load at vo = 1.1 V |  | 11.62 | 11.74 | 11.82 | pF | 8.8 to 13.2 | schematic block |
-| model noise against the transistors | input-referred, 1 Hz to 1 kHz, same corner | -4.745 | -3.019 | -2.161 | % | -20 to 20 | model |
+| pull-down current of a test pin | pin held at vdd (test_short, test_inject and settle alike) | 9.578 | 10.15 | 10.78 | nA | 5 to 20 | extracted block |
+| output load at vo = 0.4 V |  | 9.852 | 10.36 | 10.59 | pF | 8.8 to 13.2 | extracted block |
+| output load at vo = 1.1 V |  | 11.7 | 11.82 | 11.87 | pF | 8.8 to 13.2 | extracted block |
+| follower output pole | 1 pF converter load, vo at vref | 1.248e+06 | 1.33e+06 | 1.386e+06 | Hz | at least 1e+06 | extracted block |
+| model noise against the transistors | input-referred, 1 Hz to 1 kHz, same corner | -4.739 | -3.015 | -2.159 | % | -20 to 20 | model |
 
-The upper corner on the extracted core at slow_cold, judged by `signoff/lesvia_core.toml` with DRC, LVS and extraction of the drawn core, is 4804 Hz (run of 2026-12-25).
+The upper corner at slow_cold with the 1 pF load on the whole extracted block, wires between the blocks included, is 4761 Hz, judged by `signoff/lesvia_channel.toml` with DRC, LVS, extraction and the LEF check of the whole block; on the extracted core with the other blocks on their schematics it is 4792 Hz (`signoff/lesvia_core.toml`). Both are from the same clean-clone run of 2026-12-26.
 
-The noise row includes the pseudo-resistors' own noise, which ngspice leaves out because the kit's junctions are silent. The bench adds 4kT Re(Y) of each stack through the transimpedance from xp and xn to out. Without it the noise is 2.67 uVrms at its worst corner (fs_hot).
+The noise row includes the pseudo-resistors' own noise, which ngspice leaves out because the kit's junctions are silent. The bench adds 4kT Re(Y) of each stack through the transimpedance from xp and xn to out. Without it the noise is 2.67 uVrms at its worst corner (fs_hot), and the stacks add 0.07 uVrms at tt and 0.40 to 0.44 uVrms at fs_hot and fast_hot.
 
 At 0 C ngspice finds no operating point with the kit's junction model below a gmin of 1e-14 S, so slow_cold and sf_cold run at 1e-14 S, which shunts the pseudo-resistors. Their lower corner is therefore an upper bound.
 
+The lower corner at tt (2.4e-8 Hz) and at the cold corners (8.5e-4 Hz) is set by the junction leakage that the kit's models carry and, when cold, by the simulator's gmin, far below anything that a die would show: no real pseudo-resistor is known to its leakage to that precision, and the figure is not a property that an application can rely on. The bound that matters is the fs_hot figure, 0.0018 Hz, where the pseudo-resistors conduct most, more than two decades inside the 1 Hz row.
+
 ## Linearity and supply rejection
 
-The output follows the input within 0.15 % THD up to 1 mV peak differential at every corner, and the gain of a 100 Hz sine falls by under 0.05 dB up to 1.5 mV. fs_hot distorts most and sets the linear range, which ends near 1.8 mV peak differential (out swinging about 180 mV) for 1 % THD. The figures come from one run of the linearity bench at each corner (`signoff sim`, the targets of `make linearity` and the other three corners, extracted core, 2026-12-25), with the harmonics up to the fifth fitted over the last two periods of each 40 ms step.
+The output follows the input within 0.15 % THD up to 1 mV peak differential at every corner, and the gain of a 100 Hz sine falls by under 0.05 dB up to 1.5 mV. fs_hot distorts most and sets the linear range, which ends near 1.8 mV peak differential (out swinging about 180 mV) for 1 % THD. The figures come from one run of the linearity bench at each corner (`signoff sim`, the targets of `make linearity` and the other three corners, extracted core with the other blocks on their schematics, 2026-12-25), with the harmonics up to the fifth fitted over the last two periods of each 40 ms step.
 
 | input, peak differential | THD at tt | THD at fs_hot | gain at fs_hot |
 |---|---|---|---|
@@ -110,7 +113,21 @@ The output follows the input within 0.15 % THD up to 1 mV peak differential at e
 
 The other corners distort less than fs_hot at every amplitude (`doc/design_notes.md`, Distortion and supply rejection).
 
-The supply rejection at 50 Hz, the differential gain over the gain from vdd to out, is 75.5 dB at fs_hot, 75.8 dB at fast_hot, 76.0 dB at sf_cold, 76.4 dB at tt and 76.4 dB at slow_cold (`make psrr`, bench psrr, extracted core, 2026-12-25). vref and ibias are ideal in that bench, so their own noise and ripple are not counted.
+The supply rejection at 50 Hz, the differential gain over the gain from vdd to out, is 75.5 dB at fs_hot, 75.8 dB at fast_hot, 76.0 dB at sf_cold, 76.4 dB at tt and 76.4 dB at slow_cold (`make psrr`, bench psrr, extracted core with the other blocks on their schematics, 2026-12-25). vref and ibias are ideal in that bench, so their own noise and ripple are not counted.
+
+## Output level, swing and acquisition
+
+out idles at vref plus the follower's gate-source drop, so its DC level moves by about 0.42 V over the corners. The converter that follows must take it as it is or sample it against a level of its own; the table gives it at the corner's supply and at 1.62 V, and the swing that remains above and below it at 1.62 V before out's slope falls 10 % below its slope at idle. The acquisition time is how long out takes to come back within half an LSB of a 12-bit converter over the supply (vdd/8192) after the converter's 1 pF sampling capacitor, reset to 0 V, is switched onto it by a kit nfet and pfet of 2 and 4 um; the kick is how far that moves vo. All from the output bench at each corner (`make output`, `signoff sim signoff/lesvia.toml output`, 2026-12-26, extracted blocks), out read against an idle copy of the channel without the converter.
+
+| corner | out idle (V) | out idle at 1.62 V (V) | swing above idle at 1.62 V (mV) | swing below idle at 1.62 V (mV) | acquisition to half an LSB (us) | kick on vo (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1.074 | 1.073 | 446 | 219 | 5.7 | 7.5 |
+| slow_cold | 1.212 | 1.212 | 313 | 231 | 6.3 | 9.5 |
+| fast_hot | 0.907 | 0.907 | 548 | 191 | 4.9 | 5.9 |
+| sf_cold | 1.266 | 1.266 | 260 | 261 | 6.3 | 9.9 |
+| fs_hot | 0.848 | 0.848 | 546 | 158 | 4.8 | 6.1 |
+
+The smallest swing is 158 mV below idle at fs_hot, 1.6 mV at the input, in line with the linear range above. Allow at least 7 us from the sampling switch closing to the end of acquisition. Over hours out's idle level wanders by up to 27 mV as the floating nodes drift with leakage (`doc/design_notes.md`, Three hours idle), so a converter that reads out against a fixed level should leave that much of the swing unused.
 
 ## Typical curves
 
@@ -122,7 +139,7 @@ The supply rejection at 50 Hz, the differential gain over the gain from vdd to o
 
 ## Sequences
 
-Power-up. Raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Out comes within 50 mV of its operating point 89 us after a 10 us supply ramp at tt and 136 us at fs_hot (`make powerup`, 2026-12-25), but xp and xn start wherever the ramp leaves them and, without the pulse, return through the pseudo-resistors over minutes.
+Power-up. Raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Out comes within 50 mV of its operating point 89 us after a 10 us supply ramp at tt and 136 us at fs_hot (`make powerup`, extracted core with the other blocks on their schematics, 2026-12-25), but xp and xn start wherever the ramp leaves them and, without the pulse, return through the pseudo-resistors over minutes.
 
 Electrode events. After lead-on, a motion step or any input common step, and after every change of the test pins, apply a settle pulse of 20 ms. Out is then within 0.1 mV of its settled level 10 ms after release, and the release itself steps out by under 1 mV (rows above). While settle is high, half of the output load sits at vref instead of vo, which doubles the loop's bandwidth in that mode and holds its phase margin above 20 degrees over mismatch. vref therefore takes that half's charge when the pulse starts, about 5.5 pF times the distance of vo from vref.
 
@@ -153,7 +170,7 @@ The model's input-referred noise is 2.2 to 4.7 % below the transistors' at the f
 
 The decoder `lesvia_testctl` is written in SystemVerilog (`rtl/lesvia_testctl.sv`), synthesised and routed by the kit's stock OpenROAD flow (sky130hd), and the routed netlist is typed back into `spice/lesvia_testctl.sp`, so the transistor channel runs the routed logic.
 
-The decoder is combinational and timed against a 10 ns virtual tester clock with 4 ns input and output delays, a buf_2 driver on each pin and 100 fF on each output. Over the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate, the routed block has a worst slack of 0.621 ns and no routing violation (bench flow). Its testbench drives every pin combination from every other and a power-up with open pins and pull-downs, with no failure, and one ngspice run with the RTL in d_cosim drives the Verilog-A model through the four modes and checks the gain of each (bench logic). Both are from the signoff run of 2026-12-25.
+The decoder is combinational and timed against a 10 ns virtual tester clock with 4 ns input and output delays, a buf_2 driver on each pin and 100 fF on each output. Over the flow's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate, the routed block has a worst slack of 0.619 ns and no routing violation (bench flow). Its testbench drives every pin combination from every other and a power-up with open pins and pull-downs, with no failure, and one ngspice run with the RTL in d_cosim drives the Verilog-A model through the four modes and checks the gain of each (bench logic). Both are from the clean-clone run of 2026-12-26.
 
 ## Hard block
 
@@ -178,6 +195,6 @@ The LEF abstract (`make channel`, written by Magic into `build/layout/lesvia_cha
 
 ## Figures not met
 
-Every row of the specification is met, and so are both stretch rows: the input-referred noise is at most 2.70 uVrms against the stretch row's 3 uVrms, and the lower corner at most 0.0015 Hz against 0.5 Hz. The three design attempts on the noise stretch row are recorded in `doc/design_notes.md`.
+Every row of the specification is met, and so are both stretch rows: the input-referred noise is at most 2.70 uVrms against the stretch row's 3 uVrms, and the lower corner at most 0.0018 Hz against 0.5 Hz. The three design attempts on the noise stretch row are recorded in `doc/design_notes.md`.
 
-At the cold corners the lower corner is an upper bound, because ngspice needs a gmin of 1e-14 S there. The load capacitor, follower, test switches and decoder are simulated on their schematics, because they are not drawn yet.
+At the cold corners the lower corner is an upper bound, because ngspice needs a gmin of 1e-14 S there. Every block is drawn, and the whole block passes DRC, LVS, extraction and its LEF check. The chopped variant of the channel is not built yet, and stands in `signoff/pending` with its reason.

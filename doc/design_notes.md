@@ -273,7 +273,7 @@ The pull-down stacks of the test switches share diffusion between neighbouring d
 
 `layout/lesvia_channel.py` places the core where its own script draws it and the leaves in one strip above it, from left to right the decoder, the test switches, the follower and the load. The analog wires run on met2 tracks in a channel between the core and the strip, the digital ones in a channel above the strip, and every port leaves on the left edge as a met2 pin, vdd and vss 2 um wide. The core's ports leave upwards on their met3 spines, except settle and settle_b: every path up from their spines crosses g's top track, so the decoder's settle lines come down a lane right of the load and meet the right ends of the core's settle tracks, above the rows. No digital wire crosses the capacitor array, xp, xn or g. The analog spines that leave upwards pass under the xn bus on met4 (about 0.05 fF each). The decoder's rails join vdd and vss through met4 extensions of its own straps.
 
-The block measures 461.3 x 297.7 um (0.137 mm2) and passes DRC, LVS, extraction and the LEF check in `signoff/lesvia_channel.toml`. Its upper corner at slow_cold, on the whole extracted channel with the 1 pF load, is 4761 Hz against 4804 Hz on the extracted core with the other blocks on their schematics (signoff run of signoff/lesvia_channel.toml, 2026-12-26). The extracted wiring of the whole block is 4.75 pF, against 4.72 pF before the load was split (below); the 0.9 % that the upper corner lost is the strip's wiring and the leaves' own extracted capacitance on vo.
+The block measures 461.3 x 297.7 um (0.137 mm2) and passes DRC, LVS, extraction and the LEF check in `signoff/lesvia_channel.toml`. Its upper corner at slow_cold, on the whole extracted channel with the 1 pF load, is 4761 Hz against 4804 Hz on the extracted core with the other blocks on their schematics (signoff run of signoff/lesvia_channel.toml, 2026-12-26). The extracted wiring of the whole block is 4.75 pF, against 4.72 pF before the load was split (below); the 0.9 % that the upper corner lost is the strip's wiring and the leaves' own extracted capacitance on vo. In the clean-clone run of 2026-12-26, after the load was split, the core's configuration (the extracted core, the other blocks on their schematics) gives 4792 Hz and the whole block 4761 Hz, 0.6 % lower.
 
 The first drawing of the top cell took each core port's x from its label less 0.2 um, but the core labels its spines at their centres, so every spine extension stood 0.2 um from its left neighbour (66 met3.2 errors in Magic, 5 m3.2 in KLayout). The extensions now sit on the spines' centres, and both decks are clean.
 
@@ -291,16 +291,52 @@ The settle-mode phase margin ended 0.9 deg above its 20 deg row at fs_hot. The l
 
 The margin grows with the loop's unity-gain frequency in settle mode, which the load sets. Four of the eight gates of lesvia_cload now sit on a node vl, joined to vo by a transmission gate while settle is low and to vref while settle is high, so C_L halves in settle mode (5.47 to 5.66 pF against 9.85 to 11.87 pF, bench block_cload on the extracted leaf) and the switched half is at vref, where vo settles, when it returns at release. On the schematic at fs_hot the margin rose from 21.3 deg to 25.9 deg with three gates switched and 28.4 deg with four. Normal operation is unchanged, apart from each switch's resistance in series with its half of the load, a zero above 5 MHz.
 
-@@MARGIN@@
+With the switched half, the same run over 30 mismatch samples at fs_hot (`make settle-margin`, 2026-12-26, extracted blocks, every sample run to its end) gives a settle-mode margin of 25.02 to 32.31 deg, sigma 1.85 deg, the worst again sample 1 (19.06 deg before the change), so every sample holds the 20 deg row by at least 5 deg. The nominal die gives 27.63 deg. The settle-mode unity-gain frequency over the samples is 16.9 to 22.7 kHz, and in normal operation the margin stays at 89.99 to 90.46 deg and the loop gain at 10 Hz at 38.03 to 41.16 dB.
 
 ## Three hours idle
 
-@@LONGRUN@@
+The longrun bench holds settle high through a 40 ms operating-point transient, releases it after its 20 ms pulse and runs the idle channel for three hours (10800 s, steps of up to 5 s, gear), with the inputs and test_in at vref through 10 kohm and the 1 pF converter load (`signoff sim signoff/lesvia.toml longrun` at each corner, the runs of `make longrun`, 2026-12-26, extracted blocks). Figures are in mV against vref, out as its change from its level 10 ms after release.
+
+| corner | gmin (S) | out 10 ms after release | out change at 1 s, 100 s, 1000 s, 3 h | out range over the 3 h | xp at 1 s, 1000 s, 3 h | xn at 3 h |
+|---|---|---|---|---|---|---|
+| tt | 1e-21 | 373.42 | -0.04, -0.12, +8.21, -14.88 | -17.4 to +9.2 | 0.03, -0.58, -12.91 | -12.89 |
+| fs_hot | 1e-21 | 147.90 | -0.47, +1.27, +1.06, +1.45 | -0.7 to +1.7 | 0.15, -1.39, -1.59 | -1.56 |
+| sf_cold | 1e-14 | 565.44 | -0.57, +1.72, +11.76, +11.06 | -8.1 to +13.5 | 0.12, 2.47, 18.35 | 18.35 |
+
+xp and xn move together, within 0.04 mV of each other at every corner and time, so the drift is common to both floating nodes: each drains through its pseudo-resistor towards the level that the junction leakage on it sets. At fs_hot, where R Cf is seconds, they reach it within about 1000 s and stay; at tt, where R Cf is about 15 hours (2.5e15 ohm with 21 pF on the node), they still fall at about 4.4 mV an hour in the last hour, and at sf_cold they rise at about 5.9 mV an hour, with the pseudo-resistors shunted by the 1e-14 S gmin, so that corner's drift is the simulator's more than the circuit's. out wanders over a range of up to 27 mV at tt and 22 mV at sf_cold, not in one direction: vo follows xn plus the drop that the leakage current makes across the pseudo-resistor of Cf_n, and that current changes as the nodes drift. Which junctions carry the current was not separated. A wander of 27 mV at out is 0.27 mV at the input and lies at DC, below the lower corner; it takes up to 17 mV of the swing below the idle level at 1.62 V (below).
 
 ## Output level, swing and acquisition
 
-@@OUTPUT@@
+The output bench (`signoff sim signoff/lesvia.toml output` at each corner, the runs of `make output`, 2026-12-26, extracted blocks) holds three idle channels after a settle pulse. Channel a, at the corner's supply, meets the converter's sampling switch 2 ms into the transient: a kit nfet and pfet of 2 and 4 um close onto a 1 pF capacitor that was reset to 0 V until 1 us before. Channel c is channel a without the converter, and out of channel a is read against it. Channel b, at 1.62 V, is overdriven by a differential ramp of 0.5 V/s to 10 mV on each side, and its linear range ends where out's slope falls 10 % below its slope at idle.
+
+| corner | out idle (V) | half LSB of 12 bits (uV) | acquisition (us) | vo kick (mV) | out idle at 1.62 V (V) | swing above, below (mV) | clip high, low at 1.62 V (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.0736 | 219.7 | 5.70 | 7.49 | 1.0734 | 446, 219 | 1.620, 0.608 |
+| slow_cold | 1.2116 | 197.8 | 6.27 | 9.46 | 1.2116 | 313, 231 | 1.620, 0.735 |
+| fast_hot | 0.9073 | 241.7 | 4.91 | 5.92 | 0.9071 | 548, 191 | 1.585, 0.462 |
+| sf_cold | 1.2656 | 197.8 | 6.27 | 9.87 | 1.2656 | 260, 261 | 1.620, 0.781 |
+| fs_hot | 0.8479 | 197.8 | 4.83 | 6.15 | 0.8479 | 546, 158 | 1.491, 0.413 |
+
+out idles at vref plus the follower's gate-source drop, from 0.848 V at fs_hot to 1.266 V at sf_cold. The sample pulls out down by 0.79 to 1.17 V for a moment, the charge through the follower's and the switch's capacitance kicks vo by 6 to 10 mV, and out is back within half an LSB 4.8 to 6.3 us after the switch closes. The smallest swing is 158 mV below idle at fs_hot (1.6 mV at the input), and 260 mV above idle at sf_cold, where the range ends 95 mV below vdd. Which device ends the range on each side was not separated.
+
+The first run read out against its own level at the operating point, and gave 87.5 ms at fs_hot: vo there still falls by about 2 uV/ms after the operating point's settle pulse (200 uV over the 90 ms), so out crossed the half LSB again long after the kick was gone. The kick itself was within 1 uV 50 us after the switch closed. Channel c takes that drift out of the figure.
 
 ## CI time
 
-@@CI@@
+The first clean-clone run of `.ci/run` with every block drawn took 3495 s, against 1193 s at the previous landing. Every analysis in the benches takes its own operating point from ngspice's transient operating point, so each `op`, `ac` or `noise` command ran the whole 80 ms power-up transient again (three times in each of the 30 cmrr samples, nine times in each noise run), the extracted leaves and decoder added 7 to 18 % to each run (cmrr at tt 290 s against 264 s with the leaves on their schematics, ac at tt 86 s against 73 s with the design before this work, runs alone or four side by side), and the settle bench, whose rows come last in the models configuration, started after 19 minutes and ran 11. Three changes brought it under the specification's 30 minutes:
+
+| change | effect on one run | figures moved |
+|---|---|---|
+| operating-point transient of 40 ms with 50 us steps and a 20 ms power-up settle pulse (30 nF coupling capacitor), in place of 80 ms, 20 us and 40 ms | cmrr at tt 138 s to 88 s (50 us alone), ac at sf_cold 52 s | cmrr at tt 90.238 to 90.237 dB; ac at sf_cold gain 39.794 dB and f_high 4768 Hz as before, f_low 0.000853 to 0.000856 Hz |
+| settle-mode operating points by Newton's method before the transient fallback (settle bench, and the loop bench's settle-mode run), since the conducting stacks make that point well posed | settle at fs_hot 669 s to 118 s, loop at fs_hot 243 s to 77 s | settle recovery within 0.08 mV, release step and xp offset unchanged to 0.01 mV; settle-mode margin 27.62 to 27.63 deg |
+| settle transient with steps of up to 1 ms in place of 200 us | part of the above | under 0.04 mV on every settle figure |
+
+The settle bench also moved ahead of the block benches in the configuration. The figures in the table are from `signoff sim` runs of the benches alone or a few side by side, 2026-12-26. The second clean-clone run, with the first change only, took 2134 s, and the CI of the landing with all three took 1845 s.
+
+On 2026-12-26 a `make test` in a working tree of that same landing took 849 s on 8 cores, with one ngspice run of another bench beside it for its first three minutes and nothing after; why the landing's CI took more than twice as long was not found. In that run the benches of `signoff/lesvia.toml` took 4039 core-seconds (the sum of each ngspice run's time), cmrr 1386 of them, noise 837 and settle 745, and the five other configurations ended within 61 s of their start. cmrr ran an `op` for its checks and then two ac runs, each of which takes its own 40 ms operating-point transient again, so three transients a sample. It now checks the operating point by the differential gain at 50 Hz, which a vo far from vref or a settle pulse still running (a lower corner in kilohertz) moves far from 100, and runs two transients a sample; testmode's second `op`, which only checked that inject reached the switches, gave way to a check on the gain from test_in in the same way. Both give the same figures to the digit (cmrr samples 1 and 2 at tt 87.0883 and 91.2058 dB before and after, testmode's gain error at tt -0.00720624 dB), and cmrr's benches fell from 1386 to 820 core-seconds.
+
+| run | time |
+|---|---|
+| `make test` in a working tree, the landing's code, one other ngspice run beside it for three minutes | 849 s |
+| `.ci/run` in a clean clone with an empty HOME, cmrr and testmode with one transient fewer | 734 s (signoff/lesvia.toml spec 589 s) |
+
