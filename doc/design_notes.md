@@ -339,4 +339,5 @@ On 2026-12-26 a `make test` in a working tree of that same landing took 849 s on
 |---|---|
 | `make test` in a working tree, the landing's code, one other ngspice run beside it for three minutes | 849 s |
 | `.ci/run` in a clean clone with an empty HOME, cmrr and testmode with one transient fewer | 734 s (signoff/lesvia.toml spec 589 s) |
+| the same on the commit that records these figures, nothing else running | 658 s (spec 520 s), every figure of every configuration the same as in the run above |
 
