@@ -32,7 +32,7 @@ vsl slo 0 0
 rse sep settle 10k
 
 * the core as one block; the probe sits between the ota output (vo) and everything it drives (vfb)
-xcore in_p in_n vref ibias vo vfb xp xn tplate vbn settle_buffered settle_b vdd 0 lesvia_core
+xcore in_p in_n vref ibias vo vfb xp xn cs tplate vbn settle_buffered settle_b vdd 0 lesvia_core
 
 * rest of the channel, on the vfb side of the probe
 xcload vfb vref settle_buffered settle_b vdd 0 lesvia_cload

@@ -126,22 +126,22 @@ The channel plan was reviewed against the specification before design work began
      - A 0.5 V common step up at the cold corners cuts the input pair off and leaves vo 250 to 400 mV below vref, inside an outer window whose edge may lie anywhere from 300 to 450 mV, so an automatic restore would never fire and xp would return only through the pseudo-resistor.
      - serious
      - A cut-off detector on the pair's common source, brought out of the core as cs, fires restore when cs stays within about 150 mV of vdd.
-     - not built yet (automatic restore)
+     - the core's port cs (LVS of the core); the cut-off level in block_window, row window_cut_level at every corner; the common-step rows in the channel not built yet (signoff/pending, auto_restore)
    * - H2
      - An offset between the linear range and the outer window, from a 2 to 3 mV electrode step or a restore released during an R wave, is never removed, because f_low lies far below a millihertz.
      - serious
      - An inner window at 120 to 180 mV from vref that fires after 400 to 600 ms beyond it, longer than a 2 mV peak sine at 1 Hz stays there.
-     - not built yet (automatic restore)
+     - the inner edges in block_window, rows window_inner_min and window_inner_max at every corner; the hold time and the 2.5 mV step in the channel not built yet (signoff/pending, auto_restore)
    * - H3
      - Enables that gate the restore one-shot's output rather than its start give a host that raises auto_settle during an overload only the remainder of a pulse, which leaves xp 7 to 40 mV off.
      - serious
      - The restore counters are held in reset while auto_settle is low or a test pin is high, so every automatic pulse runs its whole length.
-     - not built yet (automatic restore)
+     - not built yet (signoff/pending, auto_restore)
    * - H4
      - A one-shot timed by a nanoampere into a MOS capacitor and watched by a CMOS detector draws about 10 uA through the detector for a third of each ramp, so back-to-back restores with an electrode off take the channel to 17 uW.
      - serious
      - Timing by counting a gated oscillator near 1 kHz whose comparator runs on a tail of a few nanoamperes against a level from vref.
-     - not built yet (automatic restore)
+     - block_osc, rows osc_period, osc_run and osc_idle at every corner; the power row with restore repeating not built yet (signoff/pending, auto_restore)
    * - H5
      - The whole channel's DRC, LVS and extraction, the leaf configurations and the long transients would take CI past the specification's 30 minutes.
      - serious
@@ -151,12 +151,12 @@ The channel plan was reviewed against the specification before design work began
      - A restore that fires at once on a pacemaker pulse blanks the paced QRS that follows the spike on every beat.
      - serious
      - The outer and cut-off flags fire only after holding for 3 to 6 ms.
-     - not built yet (automatic restore)
+     - not built yet (signoff/pending, auto_restore)
    * - H7
      - An overload that drives vo to vdd leaves the xn stack's device at vo at zero gate-source voltage, and at fs_hot and fast_hot it discharges Cf_n within a 2 ms pulse, so out stays at its rail for over a second.
      - serious
      - A clamp holds vo about 0.5 V from vref on each side and draws nothing inside that range.
-     - not built yet (automatic restore)
+     - block_clamp, rows clamp_high, clamp_low, clamp_headroom and clamp_leakage at every corner; the pulse row in the channel not built yet (signoff/pending, auto_restore)
 
 Planted faults
 --------------

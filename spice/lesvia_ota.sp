@@ -1,5 +1,5 @@
 * pmos-input folded cascode, single ended, output at vo
-.subckt lesvia_ota inp inn vo vbp vbpc vbn vbnc vdd vss
+.subckt lesvia_ota inp inn vo vbp vbpc vbn vbnc tail vdd vss
 
 * tail
 * 16 copies of the reference device give 4.0 uA; one level because a cascode does not fit at sf_cold

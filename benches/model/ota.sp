@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vref vref 0 0.7
 ib ibias 0 250n
 xbias ibias vbpc vbn vbnc vdd 0 lesvia_bias
-xota inp inn vo ibias vbpc vbn vbnc vdd 0 lesvia_ota
+xota inp inn vo ibias vbpc vbn vbnc tail vdd 0 lesvia_ota
 * load in normal operation, settle low
 xcload vo vref 0 vdd vdd 0 lesvia_cload
 xsf vo out ibias vdd 0 lesvia_sf

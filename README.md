@@ -23,6 +23,8 @@ Every block is a hand-written SPICE subcircuit under `spice/` at transistor leve
 
 Every block is drawn. The core (`lesvia_core`: capacitor array, OTA, bias, both pseudo-resistors and the settle driver) is drawn by `layout/lesvia_core.py`, the load, the follower and the test switches each by a short script of their own, all with the device functions of `layout/devices.py`, and the decoder is the OpenROAD flow's routed GDS. `layout/lesvia_channel.py` places them in the hard block `lesvia_channel` (461.3 x 297.7 um, 0.137 mm2, `doc/lesvia_channel_layout.png`) with every port as a pin on its left edge, and Magic writes its LEF abstract, which obstructs the whole block from li1 through met5. GDS, LEF and extraction go to `build/` and are never committed.
 
+Automatic restore, with which the channel finds its own overload and fires its own settle pulse, is built so far as three blocks on their schematics, each judged alone at every corner by a short bench: `lesvia_clamp` holds vo about 0.5 V from vref on each side so that an overload leaves the feedback charge alone, `lesvia_window` watches vo with four continuous-time comparators (edges 300 to 450 mV and 120 to 180 mV from vref) and the core's new port cs with a cut-off detector, and `lesvia_osc` is the gated clock of about 1 kHz that the logic will count. They are not in the channel yet, and neither are the restore logic and the pins auto_settle and overload; `signoff/pending` says why.
+
 ## Sign-off
 
 `signoff`, the machine's sign-off command, is a tool this project needs: it judges every row of the specification from the project's benches and layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list `signoff/pending`, which CI prints and which holds every row and part not met or not built yet, with its reason.
@@ -120,7 +122,7 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 | test_in | analog in | the tester's step, gain -Ct/Cf = -1 to out |
 | settle | digital in | high: both pseudo-resistors conduct, xp and xn return to vref and half of the output load moves to vref; weak pull-down |
 
-The core's own ports add vo (OTA output) and vfb (feedback end), which the channel joins, xp and xn (the floating nodes, for the noise bench), g (the pseudo-resistors' gate line), and the bias lines.
+The core's own ports add vo (OTA output) and vfb (feedback end), which the channel joins, xp and xn (the floating nodes, for the noise bench), cs (the input pair's common source, for the restore's cut-off detector), g (the pseudo-resistors' gate line), and the bias lines.
 
 ## Sequences
 

@@ -321,6 +321,42 @@ out idles at vref plus the follower's gate-source drop, from 0.848 V at fs_hot t
 
 The first run read out against its own level at the operating point, and gave 87.5 ms at fs_hot: vo there still falls by about 2 uV/ms after the operating point's settle pulse (200 uV over the 90 ms), so out crossed the half LSB again long after the kick was gone. The kick itself was within 1 uV 50 us after the switch closed. Channel c takes that drift out of the figure.
 
+## Automatic restore blocks
+
+The clamp, the window and the oscillator were designed as schematics and are judged alone by their block benches at every corner. The figures are in the datasheet. What failed on the way:
+
+| block | what failed | cause | fix |
+|---|---|---|---|
+| clamp, window | unit currents of about 5.8 nA from a stack of four w=0.5 l=20 PMOS on ibias, where the ratio of W/L predicts 1.56 nA | narrow-width effect | the stack feeds a four-unit NMOS diode and each unit copy carries about 1.45 nA |
+| clamp, window | level shifts from pairs with one wider device moved 25 mV over the corners | narrow-width effect again | identical units only, repeated in parallel |
+| clamp | the lower clamp oscillated at 1.3 V peak to peak | three w=2 l=4 shift stages with poles near 1e6 rad/s sat inside its loop | the stages moved into the static reference path, with small fast units in the loop |
+| clamp | the upper clamp conducted at vo = 0.65 V at fs_hot | lvt PMOS mirrors at about 25 mV of Vsg leak about as much as they carry there | regular PMOS mirrors, with matched lvt followers lowering the pair's common mode for headroom |
+| clamp | limit cycle at 20 nA with 130 fF, and vo to 1.75 V with 300 fF | a weak-inversion amplifier slews at about its bandwidth times 70 mV | 300 fF and a dead-zone boost of the tail for slewing |
+| clamp | 347 fA at vo at 70 C | junction perimeter of a w=4 lower device | a minimum NMOS, and an lvt PMOS upper device whose junction leaks the other way (39 to 40 fA) |
+| window | flag_cut glitched at fast_hot | a w=1 l=8 hysteresis unit switched at its source kicked the tail | a w=0.5 l=4 unit, and a chatter check in the bench |
+| clamp, window | inner edges up to 189 mV and clamp levels over 442 to 513 mV over ten mismatch samples at tt | w=0.5 l=1 units | w=1 l=2 units and lvt followers of four times the area |
+| oscillator | spurious and missing toggles of a divide-by-two flop after a single ramp | Newton's method settles a holding latch in its other state when one step spans fast edges | two ramps (C and C/2), so clk comes straight from a comparator |
+| oscillator | trips 40 us late | w=2 l=2 comparator loads put about 240 fF on the latch node | minimum loads (w=0.42 l=1) |
+| oscillator | 5 mV kicks on vbn at each trip, and 4 mV on ibias at each reset | an output sink biased from vbn, and ramp b's current stack driven into triode | a push-pull output copied from the loads with every bias from ibias, and ramp b's current sent to vss once its comparator has tripped |
+| oscillator | period spread of 1.32 (867 to 1145 us) over the corners | the lock pairs the MIM's high and low corners with the cold and hot corners, which moves a MIM by +13.6 and -12.6 % | each timing unit is about 88 % lvt PMOS gate in strong inversion and 12 % MIM, for a spread of 1.04 (981 to 1022 us); the period then moves 1.9 % from 1.62 to 1.98 V at tt |
+| oscillator | ramps jumped back after reset and clock pulses were lost | trapezoidal integration rang on the resets | gear |
+
+The oscillator's period over ten mismatch samples at tt ran from 945 to 1042 us (about 3 % a sigma), and the window's edges over ten samples from 315 to 402 mV (outer) and 140 to 177 mV (inner); the clamp's upper level over six samples from 454 to 497 mV. These runs were made once, outside CI.
+
+## The restore logic in the channel's benches
+
+A first version of the decoder's restore logic (two-flop synchronisers, the three counts and the oscillator enable, 23 flops and 126 cells after the flow on a 60 um die) passed its Icarus cases and the flow's timing, and a channel with it and the three blocks was simulated, but neither is in the channel yet, because the channel's benches could not simulate it within CI's time:
+
+| decoder in a single channel, 40 ms operating-point transient at tt | netlist expansion | analysis | iterations |
+|---|---|---|---|
+| the combinational decoder, no restore blocks | 2.8 s | 11.6 s | 13682 |
+| the grown decoder extracted from its routed GDS (1537 transistors, 6381 capacitors), with the clamp | 47 s | 151 s | 11961 |
+| the same with the window, or with all three blocks | 47 s | 215 s, 224 s | 15896, 15436 |
+| the grown decoder typed from its gate netlist with the kit's cell netlists, with the clamp | 90 s | 88 s | 13032 |
+| the grown decoder as XSPICE gates of its cells' Liberty functions, no restore blocks | 2.3 s | 44.7 s | 45371 |
+
+Each run of every bench of the models configuration starts with such a transient, and there are about a hundred runs in CI, so the transistor-level decoder would take CI past an hour on 8 cores. With the XSPICE gates and the restore blocks, the power bench at tt ended with "Transient op failed, timestep too small" after 15 minutes; with the gates alone and the settle pin released by its coupling capacitor inside the transient, the power bench's operating point had not finished after 7 minutes, against 26 s with the combinational decoder. A plain transient from zero of one channel with the clamp and the gates covered the same 40 ms in 11 s. Why the operating-point transient stalls with the XSPICE bridges was not found. Until it is, the channel keeps the combinational decoder, and the restore blocks are judged on their own.
+
 ## CI time
 
 The first clean-clone run of `.ci/run` with every block drawn took 3495 s, against 1193 s at the previous landing. Every analysis in the benches takes its own operating point from ngspice's transient operating point, so each `op`, `ac` or `noise` command ran the whole 80 ms power-up transient again (three times in each of the 30 cmrr samples, nine times in each noise run), the extracted leaves and decoder added 7 to 18 % to each run (cmrr at tt 290 s against 264 s with the leaves on their schematics, ac at tt 86 s against 73 s with the design before this work, runs alone or four side by side), and the settle bench, whose rows come last in the models configuration, started after 19 minutes and ran 11. Three changes brought it under the specification's 30 minutes:
