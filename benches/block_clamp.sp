@@ -18,18 +18,18 @@ xbias ibias vbpc vbn vbnc vdd 0 lesvia_bias
 * copies held by the overload current and by 1 nA, on a supply of their own
 vdh vddh 0 {vdd}
 ihi 0 vhi {iov}
-xhi vhi vref ibias vbn vddh 0 lesvia_clamp
+xhi vhi vref ibias vddh 0 lesvia_clamp
 ilo vlo 0 {iov}
-xlo vlo vref ibias vbn vddh 0 lesvia_clamp
+xlo vlo vref ibias vddh 0 lesvia_clamp
 ionh 0 vonh 1n
-xonh vonh vref ibias vbn vddh 0 lesvia_clamp
+xonh vonh vref ibias vddh 0 lesvia_clamp
 ionl vonl 0 1n
-xonl vonl vref ibias vbn vddh 0 lesvia_clamp
+xonl vonl vref ibias vddh 0 lesvia_clamp
 
 * vo held at vref, for the leakage and the clamp's own supply current
 vdc vddc 0 {vdd}
 vleak vleak 0 0.7
-xleak vleak vref ibias vbn vddc 0 lesvia_clamp
+xleak vleak vref ibias vddc 0 lesvia_clamp
 
 .control
 set num_threads=1

@@ -1,10 +1,10 @@
 * holds vo within about 0.48 V of vref on each side, levels taken from vref
-.subckt lesvia_clamp vo vref ibias vbn vdd vss
+.subckt lesvia_clamp vo vref ibias vdd vss
 
 * local bias
 * A w=0.5 l=20 pfet carries about four times its share of the ibias diode (narrow-width effect), so four
 * in series give about 6 nA. That feeds four nmos units in parallel, and each unit copy sinks about 1.5 nA.
-* vbn is left unconnected: a copy of its stack at this current would need some 150 devices in series.
+* Its bias comes from ibias alone: a copy of the vbn stack at this current would need some 150 devices in series.
 xpbias1 pbias1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpbias2 pbias2 ibias pbias1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpbias3 pbias3 ibias pbias2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
