@@ -56,7 +56,7 @@ The channel plan was reviewed against the specification before design work began
      - The MIM mismatch was taken as 0.47 % per unit instead of 0.047 %.
      - minor
      - Figure corrected; no design change.
-     - cmrr bench, 30 samples (86.5 dB worst, clean-clone run of 2026-12-26)
+     - cmrr bench, 30 samples (87.1 dB worst, clean-clone run of 2026-12-26)
    * - R10
      - Corners, mismatch and the drawn core together are larger than one piece of work.
      - minor
@@ -76,7 +76,7 @@ The channel plan was reviewed against the specification before design work began
      - No configuration of kind analog holds the drawn core to DRC, LVS and an extracted f_high, so a core with an LVS mismatch or an extracted f_high under 2 kHz would pass the models table.
      - serious
      - signoff/lesvia_core.toml, of kind analog, with DRC in both decks, LVS, extraction and f_high at slow_cold on the extracted core inside the channel with its 1 pF load.
-     - signoff run of signoff/lesvia_core.toml (4792 Hz, clean-clone run of 2026-12-26), and of signoff/lesvia_channel.toml on the whole extracted block (4761 Hz, same run); planted fault layout_centre_order (LVS)
+     - signoff run of signoff/lesvia_core.toml (4791 Hz, clean-clone run of 2026-12-26), and of signoff/lesvia_channel.toml on the whole extracted block (4761 Hz, same run); planted fault layout_centre_order (LVS)
    * - F1
      - A 300 mV differential electrode step leaves out at a rail for over 5 s at tt and fs_hot, because xp settles with R (Cin + Cf), and a 0.5 V common step turns the OTA off at sf_cold. Every row passed, because every bench started from the operating point.
      - blocker

@@ -33,7 +33,7 @@ Automatic restore, with which the channel finds its own overload and fires its o
 - `signoff/lesvia_core.toml`, `lesvia_cload.toml`, `lesvia_sf.toml` and `lesvia_testsw.toml` judge each drawn block alone: DRC, LVS, extraction and one row on the extracted block at every corner of its lock.
 - `signoff/lesvia.toml` judges the whole channel at the lock's five corners. Every block in its benches is the extraction of its own layout (the decoder's from the flow's GDS), so the benches see each block's parasitics but not the wires between the blocks, which only `signoff/lesvia_channel.toml` sees.
 
-The last run of each, in the clean-clone run of `.ci/run` of 2026-12-26 (734 s on 8 cores), gave SIGNOFF PASS: the core and the three leaves with DRC, LVS, extraction and their rows (the core's upper corner 4792 Hz at slow_cold, and over the leaves' five corners a load of 9.85 to 11.87 pF, a follower pole of at least 1.25 MHz and pull-downs of 9.58 to 10.78 nA), the whole block with its LEF check and an upper corner of 4761 Hz at slow_cold on the whole extracted block, and `signoff/lesvia.toml` with all 30 of its rows, both stretch rows and its three planted faults. The lock check was not applicable there, because that clone had no `../shared/lock` beside it; in the working tree it passes.
+The last run of each, in the clean-clone run of `.ci/run` of 2026-12-26 (786 s on 8 cores), gave SIGNOFF PASS: the core and the three leaves with DRC, LVS, extraction and their rows (the core's upper corner 4791 Hz at slow_cold, and over the leaves' five corners a load of 9.85 to 11.87 pF, a follower pole of at least 1.25 MHz and pull-downs of 9.58 to 10.78 nA), the whole block with its LEF check and an upper corner of 4761 Hz at slow_cold on the whole extracted block, and `signoff/lesvia.toml` with all 46 of its rows, the 16 rows of automatic restore's blocks among them, both stretch rows and its three planted faults. The lock check was not applicable there, because that clone had no `../shared/lock` beside it; in the working tree it passes.
 
 ## Results
 
@@ -43,14 +43,14 @@ The last run of each, in the clean-clone run of `.ci/run` of 2026-12-26 (734 s o
 |---|---|---|---|---|
 | midband gain | 39 to 41 dB | 39.72 dB | fs_hot | ac |
 | input-referred noise, 1 Hz to 1 kHz, pseudo-resistors counted | at most 5 uVrms (stretch 3 uVrms) | 2.70 uVrms (2.67 without the pseudo-resistors) | fs_hot | noise |
-| lower -3 dB corner | at most 1 Hz (stretch 0.5 Hz) | 0.0018 Hz | fs_hot | ac |
-| upper -3 dB corner, 1 pF load | at least 2 kHz | 4.39 kHz | fs_hot | ac |
-| CMRR at 50 Hz, 30 mismatch samples | at least 44 dB | 86.5 dB | tt, sample 27 | cmrr |
+| lower -3 dB corner | at most 1 Hz (stretch 0.5 Hz) | 0.0017 Hz | fs_hot | ac |
+| upper -3 dB corner, 1 pF load | at least 2 kHz | 4.38 kHz | fs_hot | ac |
+| CMRR at 50 Hz, 30 mismatch samples | at least 44 dB | 87.1 dB | tt, sample 27 | cmrr |
 | supply power | at most 12 uW | 10.30 uW | tt | power |
 | test-mode gain error | within 0.5 dB | -0.008 dB | fs_hot | testmode |
 | whole-channel transient gain | 39 to 41 dB | 39.66 dB | fs_hot | channel |
 | phase margin | at least 60 deg | 90.1 deg | fast_hot | loop |
-| loop gain at 10 Hz | at least 30 dB | 40.5 dB | fs_hot | loop |
+| loop gain at 10 Hz | at least 30 dB | 40.4 dB | fs_hot | loop |
 | phase margin with settle high | at least 20 deg | 27.6 deg | fs_hot | loop |
 | OTA open-loop gain at 10 Hz (schematic) | at least 76 dB | 78.9 dB | fs_hot | block_ota |
 | pseudo-resistance of one stack at vref, gates at vdd (schematic) | at least 2.5e12 ohm | 2.7e13 ohm | fs_hot | block_pseudores |
@@ -58,11 +58,14 @@ The last run of each, in the clean-clone run of `.ci/run` of 2026-12-26 (734 s o
 | pull-down of test_short, test_inject and settle (leaf) | 5 to 20 nA | 9.58 to 10.78 nA | slow_cold, fast_hot | block_testsw |
 | output load at vo = 0.4 V and 1.1 V (leaf) | 8.8 to 13.2 pF | 9.85 pF and 11.87 pF | fs_hot, sf_cold | block_cload |
 | follower output pole with the 1 pF load (leaf) | at least 1 MHz | 1.25 MHz | fs_hot | block_sf |
-| noise with test_short high against normal mode | within 15 % | 0.39 % | fs_hot | noise |
+| window edges, outer and inner, from vref (schematic) | 300 to 450 mV, 120 to 180 mV | 342.1 to 388.3 mV, 141.4 to 162.8 mV | fs_hot, sf_cold, slow_cold | block_window |
+| clamp levels from vref at the OTA's overload current (schematic) | at least 450 mV | 453.5 mV | fs_hot | block_clamp |
+| restore clock period (schematic) | 900 to 1100 us | 980.6 to 1022 us | fs_hot, fast_hot | block_osc |
+| noise with test_short high against normal mode | within 15 % | 0.44 % | fs_hot | noise |
 | out 10 ms after a settle pulse, against the no-step channel | within 10 mV | 0.07 mV | sf_cold | settle |
 | the same 1 s after the pulse | within 10 mV | 0.06 mV | sf_cold | settle |
 | step of out at release | within 20 mV | -0.95 mV | fast_hot | settle |
-| xp against vref with settle low, after the pulse | at most 50 mV | 1.54 mV | sf_cold | settle |
+| xp against vref with settle low, after the pulse | at most 50 mV | 1.56 mV | sf_cold | settle |
 | model's input-referred noise against the transistors | within 20 % | -4.7 % | fast_hot | model |
 | failed checks of the decoder's benches (RTL, and around the model) | none | 0 | | logic |
 | worst slack of the routed decoder, slow and fast with 5 % derate | at least 0 ns | 0.619 ns | slow | flow |
@@ -70,7 +73,7 @@ The last run of each, in the clean-clone run of `.ci/run` of 2026-12-26 (734 s o
 
 The whole block's own run (`signoff run signoff/lesvia_channel.toml`, same clean-clone run) gives SIGNOFF PASS, with an upper corner of 4.76 kHz at slow_cold on the whole extracted block with its 1 pF load, against 4.79 kHz on the extracted core with the other blocks on their schematics (`signoff/lesvia_core.toml`). The leaves' own runs give the same figures as the leaf rows above.
 
-Both stretch rows are met: the noise is at most 2.70 uVrms against 3 uVrms, and the lower corner at most 0.0018 Hz against 0.5 Hz. The noise row met its stretch figure once the input pair's gate area was doubled; `doc/design_notes.md` records the three attempts on it and why two were not kept.
+Both stretch rows are met: the noise is at most 2.70 uVrms against 3 uVrms, and the lower corner at most 0.0017 Hz against 0.5 Hz. The noise row met its stretch figure once the input pair's gate area was doubled; `doc/design_notes.md` records the three attempts on it and why two were not kept.
 
 The noise figure runs on the channel with the extracted core. ngspice gives the kit's junctions no noise, so the noise bench adds the pseudo-resistors' own noise: a copy of each stack (schematic) at the operating point's levels gives its admittance Y(f), a probe on xp and on xn gives the transimpedance Z(f) to out, and 4kT Re(Y) |Z|^2 over 1 Hz to 1 kHz is added to the .noise result. The bench prints the figure with and without it and fails when xp or xn cannot be reached; the row is judged on the sum.
 

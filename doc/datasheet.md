@@ -53,7 +53,7 @@ The decoder gives short = test_short or test_inject, inject = test_inject, and b
 
 ## Electrical characteristics
 
-Over the five corners of the table below unless a condition says otherwise, vref = 0.7 V, ibias = 250 nA, out loaded with 1 pF. Figures come from the signoff run of `signoff/lesvia.toml` in the clean-clone run of `.ci/run` of 2026-12-26. Every block in those benches is the extraction of its own layout (capacitance only): the core, the load, the follower and the test switches from their drawings and the decoder from the flow's GDS. The benches therefore see each block's own parasitics but not the wires between the blocks, which only the whole block's configuration sees (below). The rows marked schematic block hold one block from its own file, and those marked extracted block one extracted block alone. The table is typed by `scripts/datasheet_table.py` from that run's values.
+Over the five corners of the table below unless a condition says otherwise, vref = 0.7 V, ibias = 250 nA, out loaded with 1 pF. Figures come from the signoff run of `signoff/lesvia.toml` in the clean-clone run of `.ci/run` of 2026-12-26. Every block in those benches is the extraction of its own layout (capacitance only): the core, the load, the follower and the test switches from their drawings and the decoder from the flow's GDS. The benches therefore see each block's own parasitics but not the wires between the blocks, which only the whole block's configuration sees (below). The rows marked schematic block hold one block from its own file, and those marked extracted block one extracted block alone. The clamp, window and oscillator rows are those of automatic restore's blocks, which are not in the channel yet (below). The table is typed by `scripts/datasheet_table.py` from that run's values.
 
 | corner | process | vdd (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -66,37 +66,53 @@ Over the five corners of the table below unless a condition says otherwise, vref
 | parameter | condition | min | typ (tt) | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
 | midband gain | peak of the .ac response, in_p - in_n to out | 39.72 | 39.75 | 39.79 | dB | 39 to 41 | extracted blocks in the channel |
-| lower -3 dB corner | settle low; cold corners at gmin 1e-14 S give an upper bound | 2.397e-08 | 2.397e-08 | 0.001826 | Hz | at most 1 | extracted blocks in the channel |
-| upper -3 dB corner | 1 pF converter load | 4388 | 4656 | 4768 | Hz | at least 2000 | extracted blocks in the channel |
-| input-referred noise, 1 Hz to 1 kHz | inputs at vref through 100 ohm, pseudo-resistors' noise counted | 2.518 | 2.577 | 2.696 | uVrms | at most 5 | extracted blocks in the channel |
-| noise with test_short high against normal mode | input pins open | 0.09481 | 0.1321 | 0.3946 | % | -15 to 15 | extracted blocks in the channel |
-| CMRR at 50 Hz | 30 fixed-seed mismatch samples at tt, MIM mismatch included | 86.52 | 90.98 (median) | 104.7 | dB | at least 44 | extracted blocks in the channel |
+| lower -3 dB corner | settle low; cold corners at gmin 1e-14 S give an upper bound | 3.493e-08 | 3.493e-08 | 0.001721 | Hz | at most 1 | extracted blocks in the channel |
+| upper -3 dB corner | 1 pF converter load | 4380 | 4656 | 4768 | Hz | at least 2000 | extracted blocks in the channel |
+| input-referred noise, 1 Hz to 1 kHz | inputs at vref through 100 ohm, pseudo-resistors' noise counted | 2.516 | 2.576 | 2.696 | uVrms | at most 5 | extracted blocks in the channel |
+| noise with test_short high against normal mode | input pins open | 0.09608 | 0.1447 | 0.4424 | % | -15 to 15 | extracted blocks in the channel |
+| CMRR at 50 Hz | 30 fixed-seed mismatch samples at tt, MIM mismatch included | 87.06 | 91.89 (median) | 109.9 | dB | at least 44 | extracted blocks in the channel |
 | supply power | vdd 1.8 V, reference current included | 10.3 | 10.3 | 10.3 | uW | at most 12 | extracted blocks in the channel |
-| test-mode gain error | test_inject high, against the normal gain times Ct/Cin | -0.007697 | -0.007206 | -0.005871 | dB | -0.5 to 0.5 | extracted blocks in the channel |
+| test-mode gain error | test_inject high, against the normal gain times Ct/Cin | -0.007632 | -0.00667 | -0.005946 | dB | -0.5 to 0.5 | extracted blocks in the channel |
 | transient gain | 1 mV differential sine at 500 Hz with the test sequence | 39.66 | 39.7 | 39.7 | dB | 39 to 41 | extracted blocks in the channel |
-| phase margin | loop broken between vo and vfb | 90.12 | 90.18 | 90.3 | deg | at least 60 | extracted blocks in the channel |
-| loop gain at 10 Hz | loop broken between vo and vfb | 40.45 | 42.53 | 42.77 | dB | at least 30 | extracted blocks in the channel |
-| phase margin with settle high | loop broken between vo and vfb | 27.63 | 43.54 | 51.18 | deg | at least 20 | extracted blocks in the channel |
-| out 10 ms after a 20 ms settle pulse | worst of a 300 mV differential and 0.5 V common steps | -0.0002 | 0 | 0.066 | mV | -10 to 10 | extracted blocks in the channel |
-| out 1 s after the settle pulse | the same steps | -0.032 | -0.004 | 0.06 | mV | -10 to 10 | extracted blocks in the channel |
-| step of out at the release of settle | worst of four channels | -0.952 | -0.888 | -0.7912 | mV | -20 to 20 | extracted blocks in the channel |
-| xp against vref after the pulse | settle low, the second after release | 0.03657 | 0.03657 | 1.543 | mV | at most 50 | extracted blocks in the channel |
+| phase margin | loop broken between vo and vfb | 90.13 | 90.18 | 90.3 | deg | at least 60 | extracted blocks in the channel |
+| loop gain at 10 Hz | loop broken between vo and vfb | 40.36 | 42.54 | 42.77 | dB | at least 30 | extracted blocks in the channel |
+| phase margin with settle high | loop broken between vo and vfb | 27.64 | 43.54 | 51.18 | deg | at least 20 | extracted blocks in the channel |
+| out 10 ms after a 20 ms settle pulse | worst of a 300 mV differential and 0.5 V common steps | -0.001 | -0.001 | 0.067 | mV | -10 to 10 | extracted blocks in the channel |
+| out 1 s after the settle pulse | the same steps | -0.0099 | -0.004 | 0.063 | mV | -10 to 10 | extracted blocks in the channel |
+| step of out at the release of settle | worst of four channels | -0.9524 | -0.888 | -0.7915 | mV | -20 to 20 | extracted blocks in the channel |
+| xp against vref after the pulse | settle low, the second after release | 0.03655 | 0.03655 | 1.558 | mV | at most 50 | extracted blocks in the channel |
 | OTA open-loop gain at 10 Hz | with its bias, load and follower | 78.95 | 80.49 | 80.67 | dB | at least 76 | schematic block |
 | pseudo-resistance of one stack | ends at vref, gate at vdd | 2.685e+13 | 2.465e+15 | 2.465e+15 | ohm | at least 2.5e+12 | schematic block |
 | smallest Vds less Vdsat | signal-path devices of the OTA and follower | 54.95 | 65.65 | 72.49 | mV | at least 0 | schematic block |
+| outer window edge, nearest to vref | either side, either direction | 342.1 | 354.6 | 354.6 | mV | at least 300 | schematic block |
+| outer window edge, farthest from vref | either side, either direction | 352.7 | 372.9 | 388.3 | mV | at most 450 | schematic block |
+| inner window edge, nearest to vref | either side, either direction | 141.4 | 144.2 | 146.6 | mV | at least 120 | schematic block |
+| inner window edge, farthest from vref | either side, either direction | 152.9 | 158.4 | 162.8 | mV | at most 180 | schematic block |
+| cut-off detector level | vdd - cs where the flag rises | 147.8 | 155.9 | 161.5 | mV | 80 to 250 | schematic block |
+| supply current of the window | vo at vref | 32.59 | 33.93 | 38.75 | nA | at most 60 | schematic block |
+| upper clamp level above vref | at the OTA's overload current | 456 | 482.6 | 489.1 | mV | at least 450 | schematic block |
+| lower clamp level below vref | at the OTA's overload current | 453.5 | 494.5 | 524.8 | mV | at least 450 | schematic block |
+| vdd less vo at the upper clamp level |  | 439.4 | 617.4 | 790.9 | mV | at least 400 | schematic block |
+| clamp leakage at vo | largest over vref +-250 mV | 0.01041 | 0.3782 | 40.12 | fA | at most 100 | schematic block |
+| supply current of the clamp | vo inside its range | 40.97 | 42.67 | 48.82 | nA | at most 60 | schematic block |
+| restore clock period |  | 980.6 | 1007 | 1022 | us | 900 to 1100 | schematic block |
+| oscillator supply current, running |  | 15.9 | 19.01 | 29.86 | nA | at most 100 | schematic block |
+| oscillator supply current, enable low |  | 1.18 | 4.99 | 44.93 | pA | at most 200 | schematic block |
+| restore clock edge, 10 to 90 % | 100 fF load | 1.588 | 2.055 | 3.34 | ns | at most 30 | schematic block |
+| shortest clock phase | a stop during the first pulse included | 481.8 | 495 | 501.4 | us | at least 200 | schematic block |
 | pull-down current of a test pin | pin held at vdd (test_short, test_inject and settle alike) | 9.578 | 10.15 | 10.78 | nA | 5 to 20 | extracted block |
 | output load at vo = 0.4 V |  | 9.852 | 10.36 | 10.59 | pF | 8.8 to 13.2 | extracted block |
 | output load at vo = 1.1 V |  | 11.7 | 11.82 | 11.87 | pF | 8.8 to 13.2 | extracted block |
 | follower output pole | 1 pF converter load, vo at vref | 1.248e+06 | 1.33e+06 | 1.386e+06 | Hz | at least 1e+06 | extracted block |
-| model noise against the transistors | input-referred, 1 Hz to 1 kHz, same corner | -4.739 | -3.015 | -2.159 | % | -20 to 20 | model |
+| model noise against the transistors | input-referred, 1 Hz to 1 kHz, same corner | -4.738 | -3.001 | -2.257 | % | -20 to 20 | model |
 
-The upper corner at slow_cold with the 1 pF load on the whole extracted block, wires between the blocks included, is 4761 Hz, judged by `signoff/lesvia_channel.toml` with DRC, LVS, extraction and the LEF check of the whole block; on the extracted core with the other blocks on their schematics it is 4792 Hz (`signoff/lesvia_core.toml`). Both are from the same clean-clone run of 2026-12-26.
+The upper corner at slow_cold with the 1 pF load on the whole extracted block, wires between the blocks included, is 4761 Hz, judged by `signoff/lesvia_channel.toml` with DRC, LVS, extraction and the LEF check of the whole block; on the extracted core with the other blocks on their schematics it is 4791 Hz (`signoff/lesvia_core.toml`). Both are from the same clean-clone run of 2026-12-26.
 
 The noise row includes the pseudo-resistors' own noise, which ngspice leaves out because the kit's junctions are silent. The bench adds 4kT Re(Y) of each stack through the transimpedance from xp and xn to out. Without it the noise is 2.67 uVrms at its worst corner (fs_hot), and the stacks add 0.07 uVrms at tt and 0.40 to 0.44 uVrms at fs_hot and fast_hot.
 
 At 0 C ngspice finds no operating point with the kit's junction model below a gmin of 1e-14 S, so slow_cold and sf_cold run at 1e-14 S, which shunts the pseudo-resistors. Their lower corner is therefore an upper bound.
 
-The lower corner at tt (2.4e-8 Hz) and at the cold corners (8.5e-4 Hz) is set by the junction leakage that the kit's models carry and, when cold, by the simulator's gmin, far below anything that a die would show: no real pseudo-resistor is known to its leakage to that precision, and the figure is not a property that an application can rely on. The bound that matters is the fs_hot figure, 0.0018 Hz, where the pseudo-resistors conduct most, more than two decades inside the 1 Hz row.
+The lower corner at tt (3.5e-8 Hz) and at the cold corners (8.5e-4 Hz) is set by the junction leakage that the kit's models carry and, when cold, by the simulator's gmin, far below anything that a die would show: no real pseudo-resistor is known to its leakage to that precision, and the figure is not a property that an application can rely on. The bound that matters is the fs_hot figure, 0.0017 Hz, where the pseudo-resistors conduct most, more than two decades inside the 1 Hz row.
 
 ## Linearity and supply rejection
 
@@ -193,8 +209,20 @@ The LEF abstract (`make channel`, written by Magic into `build/layout/lesvia_cha
 
 ![the drawn core](lesvia_core_layout.png)
 
+## Automatic restore blocks
+
+Automatic restore will let the channel find its own overload and fire its own settle pulse. Its three analog blocks are built as schematics and judged alone by their block benches, with the figures in the table above (clean-clone run of 2026-12-26). They are not in the channel yet, and neither are the restore logic and the pins auto_settle and overload, so the channel still restores only when the host drives settle.
+
+| block | function | figures at the five corners |
+|---|---|---|
+| lesvia_clamp | holds vo beyond the outer window and off vdd, so that an overload leaves the feedback charge alone | 453.5 to 524.8 mV from vref at the OTA's overload current (0.55 uA), at least 439 mV below vdd, leakage at vo at most 40 fA, 41 to 49 nA |
+| lesvia_window | four continuous-time comparators on vo and a cut-off detector on cs, with a few mV of hysteresis | outer edges 342 to 388 mV from vref, inner edges 141 to 163 mV, cut-off at 148 to 162 mV below vdd, 33 to 39 nA |
+| lesvia_osc | the gated clock that the restore logic counts, its comparators on tails of a few nA | 980.6 to 1022 us, 16 to 30 nA running, at most 45 pA with its enable low |
+
+The oscillator's timing capacitors are mostly lvt PMOS gate with an eighth of MIM, because the MIM alone spreads its period by a ratio of 1.32 over the lock's capacitor corners (`doc/design_notes.md`, Automatic restore blocks). Its period therefore moves 1.9 % from 1.62 to 1.98 V at tt, and its ramps follow most of any supply noise.
+
 ## Figures not met
 
-Every row of the specification is met, and so are both stretch rows: the input-referred noise is at most 2.70 uVrms against the stretch row's 3 uVrms, and the lower corner at most 0.0018 Hz against 0.5 Hz. The three design attempts on the noise stretch row are recorded in `doc/design_notes.md`.
+Every row of the specification is met, and so are both stretch rows: the input-referred noise is at most 2.70 uVrms against the stretch row's 3 uVrms, and the lower corner at most 0.0017 Hz against 0.5 Hz. The three design attempts on the noise stretch row are recorded in `doc/design_notes.md`.
 
-At the cold corners the lower corner is an upper bound, because ngspice needs a gmin of 1e-14 S there. Every block is drawn, and the whole block passes DRC, LVS, extraction and its LEF check. The chopped variant of the channel is not built yet, and stands in `signoff/pending` with its reason.
+At the cold corners the lower corner is an upper bound, because ngspice needs a gmin of 1e-14 S there. Every block of the channel is drawn, and the whole block passes DRC, LVS, extraction and its LEF check. Automatic restore is built only as its three blocks, and the chopped variant of the channel is not built yet; both stand in `signoff/pending` with their reasons.

@@ -376,4 +376,6 @@ On 2026-12-26 a `make test` in a working tree of that same landing took 849 s on
 | `make test` in a working tree, the landing's code, one other ngspice run beside it for three minutes | 849 s |
 | `.ci/run` in a clean clone with an empty HOME, cmrr and testmode with one transient fewer | 734 s (signoff/lesvia.toml spec 589 s) |
 | the same on the commit that records these figures, nothing else running | 658 s (spec 520 s), every figure of every configuration the same as in the run above |
+| `.ci/run` in a clean clone with an empty HOME, with automatic restore's three block benches and the core's port cs, nothing else running | 786 s (signoff/lesvia.toml spec 633 s) |
 
+The core's port cs adds a spine to its drawing, and the re-extracted core moved f_high at fs_hot from 4388 to 4380 Hz, f_low at fs_hot from 0.0018 to 0.0017 Hz, the worst CMRR sample from 86.5 to 87.1 dB and the core's own upper corner at slow_cold from 4792 to 4791 Hz (both clean-clone runs of 2026-12-26).
