@@ -355,7 +355,7 @@ A first version of the decoder's restore logic (two-flop synchronisers, the thre
 | the grown decoder typed from its gate netlist with the kit's cell netlists, with the clamp | 90 s | 88 s | 13032 |
 | the grown decoder as XSPICE gates of its cells' Liberty functions, no restore blocks | 2.3 s | 44.7 s | 45371 |
 
-Each run of every bench of the models configuration starts with such a transient, and there are about a hundred runs in CI, so the transistor-level decoder would take CI past an hour on 8 cores. With the XSPICE gates and the restore blocks, the power bench at tt ended with "Transient op failed, timestep too small" after 15 minutes; with the gates alone and the settle pin released by its coupling capacitor inside the transient, the power bench's operating point had not finished after 7 minutes, against 26 s with the combinational decoder. A plain transient from zero of one channel with the clamp and the gates covered the same 40 ms in 11 s, and the power bench with the gates and its settle pin held low through the operating-point transient finished in 10.7 s. The stall therefore comes with the settle release that the decks' coupling capacitor makes inside that transient, when the release has to pass through the gates' bridges; a band of 0.3 to 0.7 vdd on the input bridges, 100 ns output edges, or optran steps of 5 us or 500 ns in place of 50 us did not end it within 7 minutes (power bench at tt, `signoff sim` and plain ngspice runs of its deck, 2026-12-26). Why was not found. Until it is, the channel keeps the combinational decoder, and the restore blocks are judged on their own.
+Each run of every bench of the models configuration starts with such a transient, and there are about a hundred runs in CI, so the transistor-level decoder would take CI past an hour on 8 cores. With the XSPICE gates and the restore blocks, the power bench at tt ended with "Transient op failed, timestep too small" after 15 minutes; with the gates alone and the settle pin released by its coupling capacitor inside the transient, the power bench's operating point had not finished after 7 minutes, against 26 s with the combinational decoder. A plain transient from zero of one channel with the clamp and the gates covered the same 40 ms in 11 s, and the power bench with the gates and its settle pin held low through the operating-point transient finished in 10.7 s, while with the transient cut to 15 ms, so that settle stayed high to its end, it failed with "timestep too small" after 5.6 minutes. The stall therefore comes with settle high inside that transient through the gates' bridges; a band of 0.3 to 0.7 vdd on the input bridges, 100 ns output edges, or optran steps of 5 us or 500 ns in place of 50 us did not end it within 7 minutes (power bench at tt, `signoff sim` and plain ngspice runs of its deck, 2026-12-26). Why was not found. Until it is, the channel keeps the combinational decoder, and the restore blocks are judged on their own.
 
 ## CI time
 
