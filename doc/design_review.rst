@@ -77,6 +77,11 @@ The channel plan was reviewed against the specification before design work began
      - serious
      - signoff/lesvia_core.toml, of kind analog, with DRC in both decks, LVS, extraction and f_high at slow_cold on the extracted core inside the channel with its 1 pF load.
      - signoff run of signoff/lesvia_core.toml (4791 Hz, clean-clone run of 2026-12-26), and of signoff/lesvia_channel.toml on the whole extracted block (4761 Hz, same run); planted fault layout_centre_order (LVS)
+   * - S4
+     - After one electrode falls from vdd to vss, a 20 ms pulse leaves out at its low rail at 0 C and tt.
+     - serious
+     - Datasheet and README limit the pulse to the settle bench's 0.5 V steps.
+     - design notes
    * - F1
      - A 300 mV differential electrode step leaves out at a rail for over 5 s at tt and fs_hot, because xp settles with R (Cin + Cf), and a 0.5 V common step turns the OTA off at sf_cold. Every row passed, because every bench started from the operating point.
      - blocker

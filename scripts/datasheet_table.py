@@ -15,7 +15,7 @@ SCHEMATIC = "schematic block"
 # row, parameter, condition, source
 ROWS = (
     ("gain", "midband gain", "peak of the .ac response, in_p - in_n to out", CORE),
-    ("f_low", "lower -3 dB corner", "settle low; cold corners at gmin 1e-14 S give an upper bound", CORE),
+    ("f_low", "lower -3 dB corner", "settle low, about 20 ms after a settle pulse; cold corners at gmin 1e-14 S give an upper bound", CORE),
     ("f_high", "upper -3 dB corner", "1 pF converter load", CORE),
     ("noise", "input-referred noise, 1 Hz to 1 kHz", "inputs at vref through 100 ohm, pseudo-resistors' noise counted", CORE),
     ("short_noise", "noise with test_short high against normal mode", "input pins open", CORE),

@@ -43,7 +43,7 @@ The last run of each, in the clean-clone run of `.ci/run` of 2026-12-26 (786 s o
 |---|---|---|---|---|
 | midband gain | 39 to 41 dB | 39.72 dB | fs_hot | ac |
 | input-referred noise, 1 Hz to 1 kHz, pseudo-resistors counted | at most 5 uVrms (stretch 3 uVrms) | 2.70 uVrms (2.67 without the pseudo-resistors) | fs_hot | noise |
-| lower -3 dB corner | at most 1 Hz (stretch 0.5 Hz) | 0.0017 Hz | fs_hot | ac |
+| lower -3 dB corner | at most 1 Hz (stretch 0.5 Hz) | 0.0017 Hz shortly after a settle pulse, about 0.03 Hz at rest | fs_hot | ac |
 | upper -3 dB corner, 1 pF load | at least 2 kHz | 4.38 kHz | fs_hot | ac |
 | CMRR at 50 Hz, 30 mismatch samples | at least 44 dB | 87.1 dB | tt, sample 27 | cmrr |
 | supply power | at most 12 uW | 10.30 uW | tt | power |
@@ -73,7 +73,7 @@ The last run of each, in the clean-clone run of `.ci/run` of 2026-12-26 (786 s o
 
 The whole block's own run (`signoff run signoff/lesvia_channel.toml`, same clean-clone run) gives SIGNOFF PASS, with an upper corner of 4.76 kHz at slow_cold on the whole extracted block with its 1 pF load, against 4.79 kHz on the extracted core with the other blocks on their schematics (`signoff/lesvia_core.toml`). The leaves' own runs give the same figures as the leaf rows above.
 
-Both stretch rows are met: the noise is at most 2.70 uVrms against 3 uVrms, and the lower corner at most 0.0017 Hz against 0.5 Hz. The noise row met its stretch figure once the input pair's gate area was doubled; `doc/design_notes.md` records the three attempts on it and why two were not kept.
+Both stretch rows are met: the noise is at most 2.70 uVrms against 3 uVrms, and the lower corner lies below 0.5 Hz after a settle pulse and at rest (table above). The noise row met its stretch figure once the input pair's gate area was doubled; `doc/design_notes.md` records the three attempts on it and why two were not kept.
 
 The noise figure runs on the channel with the extracted core. ngspice gives the kit's junctions no noise, so the noise bench adds the pseudo-resistors' own noise: a copy of each stack (schematic) at the operating point's levels gives its admittance Y(f), a probe on xp and on xn gives the transimpedance Z(f) to out, and 4kT Re(Y) |Z|^2 over 1 Hz to 1 kHz is added to the .noise result. The bench prints the figure with and without it and fails when xp or xn cannot be reached; the row is judged on the sum.
 
@@ -129,8 +129,8 @@ The core's own ports add vo (OTA output) and vfb (feedback end), which the chann
 
 ## Sequences
 
-- Power-up: raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Without the pulse xp and xn start wherever the supply ramp leaves them and return through the pseudo-resistors over minutes.
-- After an electrode event (lead-on, a motion step, an input common step) and after every mode change of the test pins: a settle pulse of 20 ms. The output is then within 10 mV of its settled level 10 ms after release (bench settle).
+- Power-up: raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Without the pulse xp and xn start wherever the supply ramp leaves them and return through the pseudo-resistors over minutes at 70 C, and over hours or longer at room temperature and below.
+- After an electrode step of up to 0.5 V on the inputs (the settle bench's 300 mV differential and 0.5 V common steps) and after every mode change of the test pins: a settle pulse of 20 ms. The output is then within 10 mV of its settled level 10 ms after release (bench settle). A larger downward step can leave out at its low rail after the pulse; one electrode moving from vdd to vss does so at 0 C and at tt.
 - test_in must sit at vref whenever test_inject changes, and the inputs must be idle when test_short rises.
 
 ## Layout of the repository

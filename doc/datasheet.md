@@ -66,7 +66,7 @@ Over the five corners of the table below unless a condition says otherwise, vref
 | parameter | condition | min | typ (tt) | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
 | midband gain | peak of the .ac response, in_p - in_n to out | 39.72 | 39.75 | 39.79 | dB | 39 to 41 | extracted blocks in the channel |
-| lower -3 dB corner | settle low; cold corners at gmin 1e-14 S give an upper bound | 3.493e-08 | 3.493e-08 | 0.001721 | Hz | at most 1 | extracted blocks in the channel |
+| lower -3 dB corner | settle low, about 20 ms after a settle pulse; cold corners at gmin 1e-14 S give an upper bound | 3.493e-08 | 3.493e-08 | 0.001721 | Hz | at most 1 | extracted blocks in the channel |
 | upper -3 dB corner | 1 pF converter load | 4380 | 4656 | 4768 | Hz | at least 2000 | extracted blocks in the channel |
 | input-referred noise, 1 Hz to 1 kHz | inputs at vref through 100 ohm, pseudo-resistors' noise counted | 2.516 | 2.576 | 2.696 | uVrms | at most 5 | extracted blocks in the channel |
 | noise with test_short high against normal mode | input pins open | 0.09608 | 0.1447 | 0.4424 | % | -15 to 15 | extracted blocks in the channel |
@@ -112,7 +112,7 @@ The noise row includes the pseudo-resistors' own noise, which ngspice leaves out
 
 At 0 C ngspice finds no operating point with the kit's junction model below a gmin of 1e-14 S, so slow_cold and sf_cold run at 1e-14 S, which shunts the pseudo-resistors. Their lower corner is therefore an upper bound.
 
-The lower corner at tt (3.5e-8 Hz) and at the cold corners (8.5e-4 Hz) is set by the junction leakage that the kit's models carry and, when cold, by the simulator's gmin, far below anything that a die would show: no real pseudo-resistor is known to its leakage to that precision, and the figure is not a property that an application can rely on. The bound that matters is the fs_hot figure, 0.0017 Hz, where the pseudo-resistors conduct most, more than two decades inside the 1 Hz row.
+The lower corner at tt (3.5e-8 Hz) and at the cold corners (8.5e-4 Hz) is set by the junction leakage that the kit's models carry and, when cold, by the simulator's gmin, far below anything that a die would show: no real pseudo-resistor is known to its leakage to that precision, and the figure is not a property that an application can rely on. The table's lower corner is taken about 20 ms after a settle pulse. At rest, one stack at fs_hot (2.685e13 ohm, pseudo-resistance row) with Cf gives about 0.03 Hz, which bounds it, more than a decade inside the 1 Hz row.
 
 ## Linearity and supply rejection
 
@@ -155,9 +155,9 @@ The smallest swing is 158 mV below idle at fs_hot, 1.6 mV at the input, in line 
 
 ## Sequences
 
-Power-up. Raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Out comes within 50 mV of its operating point 89 us after a 10 us supply ramp at tt and 136 us at fs_hot (`make powerup`, extracted core with the other blocks on their schematics, 2026-12-25), but xp and xn start wherever the ramp leaves them and, without the pulse, return through the pseudo-resistors over minutes.
+Power-up. Raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Out comes within 50 mV of its operating point 89 us after a 10 us supply ramp at tt and 136 us at fs_hot (`make powerup`, extracted core with the other blocks on their schematics, 2026-12-25), but xp and xn start wherever the ramp leaves them and, without the pulse, return through the pseudo-resistors over minutes at 70 C, and over hours or longer at room temperature and below: each carries about 21 pF, which with one stack of the pseudo-resistance row gives a time constant of about 9 minutes at fs_hot and about 14 hours at tt.
 
-Electrode events. After lead-on, a motion step or any input common step, and after every change of the test pins, apply a settle pulse of 20 ms. Out is then within 0.1 mV of its settled level 10 ms after release, and the release itself steps out by under 1 mV (rows above). While settle is high, half of the output load sits at vref instead of vo, which doubles the loop's bandwidth in that mode and holds its phase margin above 20 degrees over mismatch. vref therefore takes that half's charge when the pulse starts, about 5.5 pF times the distance of vo from vref.
+Electrode events. After an electrode step of up to 0.5 V on the inputs (the settle bench's 300 mV differential and 0.5 V common steps) and after every change of the test pins, apply a settle pulse of 20 ms. Out is then within 0.1 mV of its settled level 10 ms after release, and the release itself steps out by under 1 mV (rows above). A larger downward step can leave out at its low rail after the pulse. One electrode moving from vdd to vss does so at 0 C and at tt, and the largest downward step on one electrode that 20 ms recovers at sf_cold is 0.6 V (`doc/design_notes.md`, Large downward electrode steps). While settle is high, half of the output load sits at vref instead of vo, which doubles the loop's bandwidth in that mode and holds its phase margin above 20 degrees over mismatch. vref therefore takes that half's charge when the pulse starts, about 5.5 pF times the distance of vo from vref.
 
 Noise floor test. With the inputs idle, raise test_short, apply a settle pulse, and read out. The noise with the input pins open agrees with the normal-mode noise within 0.4 % at every corner (row above).
 
@@ -223,6 +223,6 @@ The oscillator's timing capacitors are mostly lvt PMOS gate with an eighth of MI
 
 ## Figures not met
 
-Every row of the specification is met, and so are both stretch rows: the input-referred noise is at most 2.70 uVrms against the stretch row's 3 uVrms, and the lower corner at most 0.0017 Hz against 0.5 Hz. The three design attempts on the noise stretch row are recorded in `doc/design_notes.md`.
+Every row of the specification is met, and so are both stretch rows: the input-referred noise is at most 2.70 uVrms against the stretch row's 3 uVrms, and the lower corner at most about 0.03 Hz at rest (fs_hot, Electrical characteristics) against 0.5 Hz. The three design attempts on the noise stretch row are recorded in `doc/design_notes.md`.
 
 At the cold corners the lower corner is an upper bound, because ngspice needs a gmin of 1e-14 S there. Every block of the channel is drawn, and the whole block passes DRC, LVS, extraction and its LEF check. Automatic restore is built only as its three blocks, and the chopped variant of the channel is not built yet; both stand in `signoff/pending` with their reasons.

@@ -141,6 +141,16 @@ The pulse is 20 ms. At fs_hot the channel after the 0.5 V common step down rings
 
 After a 0.5 V common step down held for 1 s, a 20 ms pulse leaves xp and xn 1.89 mV below vref at sf_cold and 0.35 mV below at slow_cold. A stack whose far end is below vref draws only about the replica's current, so the input capacitors recharge slowly. Both sides carry the same residue, so out moves only 0.08 mV at 10 ms and 0.11 mV at 1 s, and every settle row holds (bench settle on the extracted core, signoff run of signoff/lesvia.toml on 2026-12-25).
 
+## Large downward electrode steps
+
+The datasheet and README told the user to apply a 20 ms settle pulse after any electrode event, though the settle bench's steps (300 mV differential, 0.5 V common) move xp by 0.5 V at most. On the whole extracted channel (vref through 1 kohm, ibias 250 nA, 1 pF on out, each pin through 1 kohm, settle high for 20 ms from 3 ms after the step, out read 10 ms after release; one-off transients outside the project's benches, not committed), in_p stepped from vdd to vss left out 561 mV below its settled level at sf_cold, at the OTA's low rail. It failed the same way at slow_cold, tt, tt at 1.62 V and 0 C, and ss at 1.98 V and 0 C, with xp still 130 to 1110 mV below vref, and also with both electrodes stepped and from a start with xp at vss and xn at vdd at slow_cold. The largest downward step on one electrode that 20 ms recovered was 0.6 V at sf_cold, 0.8 V at slow_cold, 1.0 V at tt at 1.62 V and 0 C and 1.2 V at tt. Every upward step recovered, and every step at fs_hot and fast_hot. A 30 ms pulse recovered the vdd-to-vss step at slow_cold, sf_cold and tt at 1.62 V and 0 C, and halving the time step left the failing figure as it was.
+
+Cause: with settle high the p-side stack's gate sits at g_on. While xp is below vref that stack passes only about 1 nA into xp (0.8 to 1.1 nA at 0.6 V below vref at 0 C and 27 C, 3.4 nA at fs_hot), against 480 to 720 nA out of xp at 0.6 V above. With about 21 pF on xp it climbs at about 40 mV/ms, so an excursion of more than about 0.6 V below vref is not undone in 20 ms; at release the stacks turn off with xn above xp, and out stays at its low rail until the next pulse. The specification sets no recovery time and no electrode step, so the circuit is unchanged and the datasheet and README now state the 0.5 V step that the settle bench runs and the failing case.
+
+## Lower corner at rest
+
+The datasheet gave the ac bench's fs_hot figure, 0.0017 Hz, as the bound of the lower corner. The ac bench's operating point is what its 40 ms operating-point transient leaves, about 20 ms after the settle pulse, before the stacks come to rest. From a DC operating point the same extracted channel gives 0.033 Hz at fs_hot, with gmin from 1e-18 to 1e-21 S alike (one-off runs outside the project's benches, not committed), in line with one stack of the pseudo-resistance row at fs_hot (2.685e13 ohm) with Cf, 0.030 Hz. Both meet the 1 Hz row and the 0.5 Hz stretch row; the datasheet now names the row's condition and gives the figure at rest as the bound.
+
 ## Stacks after release
 
 At release g swings to vdd and pushes the stacks' internal nodes and wells about 0.75 V above their ends (1.45 V at tt, in the bench ac operating point). The junctions are then reverse biased, and f_low falls to 1.2e-4 Hz at tt and fast_hot, against 0.010 Hz at fs_hot (bench ac). Whether the channel drifts over minutes toward the DC state found with settle low was not simulated; the settle bench covers 1 s after release.
