@@ -387,5 +387,8 @@ On 2026-12-26 a `make test` in a working tree of that same landing took 849 s on
 | `.ci/run` in a clean clone with an empty HOME, cmrr and testmode with one transient fewer | 734 s (signoff/lesvia.toml spec 589 s) |
 | the same on the commit that records these figures, nothing else running | 658 s (spec 520 s), every figure of every configuration the same as in the run above |
 | `.ci/run` in a clean clone with an empty HOME, with automatic restore's three block benches and the core's port cs, nothing else running | 786 s (signoff/lesvia.toml spec 633 s) |
+| the same with only the datasheet, README, design notes, review table and the datasheet table's condition text changed, nothing else running | 1434 s (spec 1199 s), every row of the datasheet table the same as in the run above |
 
 The core's port cs adds a spine to its drawing, and the re-extracted core moved f_high at fs_hot from 4388 to 4380 Hz, f_low at fs_hot from 0.0018 to 0.0017 Hz, the worst CMRR sample from 86.5 to 87.1 dB and the core's own upper corner at slow_cold from 4792 to 4791 Hz (both clean-clone runs of 2026-12-26).
+
+The run of 1434 s simulated the same netlists as the run of 786 s and gave the same figures; why it took 1.8 times as long on the same 8 cores was not found.
