@@ -43,7 +43,7 @@ The last run of each, in the clean-clone run of `.ci/run` of 2026-12-26 (786 s o
 |---|---|---|---|---|
 | midband gain | 39 to 41 dB | 39.72 dB | fs_hot | ac |
 | input-referred noise, 1 Hz to 1 kHz, pseudo-resistors counted | at most 5 uVrms (stretch 3 uVrms) | 2.70 uVrms (2.67 without the pseudo-resistors) | fs_hot | noise |
-| lower -3 dB corner | at most 1 Hz (stretch 0.5 Hz) | 0.0017 Hz shortly after a settle pulse, about 0.03 Hz at rest | fs_hot | ac |
+| lower -3 dB corner | at most 1 Hz (stretch 0.5 Hz) | 0.0017 Hz shortly after a settle pulse, about 0.03 Hz at rest (one stack's 2.7e13 ohm with Cf) | fs_hot | ac, block_pseudores |
 | upper -3 dB corner, 1 pF load | at least 2 kHz | 4.38 kHz | fs_hot | ac |
 | CMRR at 50 Hz, 30 mismatch samples | at least 44 dB | 87.1 dB | tt, sample 27 | cmrr |
 | supply power | at most 12 uW | 10.30 uW | tt | power |
@@ -130,7 +130,7 @@ The core's own ports add vo (OTA output) and vfb (feedback end), which the chann
 ## Sequences
 
 - Power-up: raise vdd, vref and ibias, then hold settle high for 20 ms and release it. Without the pulse xp and xn start wherever the supply ramp leaves them and return through the pseudo-resistors over minutes at 70 C, and over hours or longer at room temperature and below.
-- After an electrode step of up to 0.5 V on the inputs (the settle bench's 300 mV differential and 0.5 V common steps) and after every mode change of the test pins: a settle pulse of 20 ms. The output is then within 10 mV of its settled level 10 ms after release (bench settle). A larger downward step can leave out at its low rail after the pulse; one electrode moving from vdd to vss does so at 0 C and at tt.
+- After an electrode step of up to 0.5 V on the inputs (the settle bench's 300 mV differential and 0.5 V common steps) and after every mode change of the test pins: a settle pulse of 20 ms. The output is then within 10 mV of its settled level 10 ms after release (bench settle). A larger downward step can leave out at its low rail after the pulse; one electrode moving from vdd to vss does so at 0 C and at tt (`doc/design_notes.md`, Large downward electrode steps).
 - test_in must sit at vref whenever test_inject changes, and the inputs must be idle when test_short rises.
 
 ## Layout of the repository
